@@ -12,7 +12,7 @@ mitvga gain, steps and input match over all 32 codes
 
 * supply and reference
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*(temper+273.15)/300.15
+biref vdd iref i=10u*(0.7*(temper+273.15)/300.15+0.3)
 
 * code and mode through 1 kohm
 vcode0 c0 0 {bit0*vdd}

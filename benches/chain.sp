@@ -13,7 +13,7 @@ mitvga whole-circuit transient from the supply ramp, code 31, and gain settling 
 
 * supply ramp and reference
 vdd vdd 0 PWL(0 {(1-first)*vdd} {ramp} {vdd})
-biref vdd iref i=10u*(temper+273.15)/300.15*max(1-first, min(1, time/{ramp}))
+biref vdd iref i=10u*(0.7*(temper+273.15)/300.15+0.3)*max(1-first, min(1, time/{ramp}))
 
 * code drivers through 1 kohm, 100 ps edges
 .param t_hold={first*ramp + (1-first)*(step_at-1n)}

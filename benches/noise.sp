@@ -4,7 +4,7 @@ mitvga noise figure at 403.5 MHz, code 31
 
 * supply and reference
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*(temper+273.15)/300.15
+biref vdd iref i=10u*(0.7*(temper+273.15)/300.15+0.3)
 
 * code 31, normal mode, through 1 kohm
 vhigh high 0 {vdd}
@@ -15,9 +15,13 @@ rcode3 high code3 1k
 rcode4 high code4 1k
 rtest test_en 0 1k
 
-* The source resistor sits at 290 K for the IEEE noise figure, and the loads are noiseless.
+* source and noiseless loads
+* The source is moved to 290 K with dtemp once the circuit temperature is known. Its temp=
+* instance value would not set its noise temperature in ngspice-45.
 vsrc src 0 dc 0 ac 1
-rsrc src rfin 50 temp=16.85
+rsrc src rfin 50
+btemp celsius 0 v=temper
+rtemp celsius 0 1k noisy=0
 rmix out 0 5k noisy=0
 cmix out 0 0.5p
 ctester tout tester 10n
@@ -27,6 +31,9 @@ xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 mitvga
 
 .control
 set num_threads=1
+op
+let source_shift = 16.85 - v(celsius)
+alter rsrc dtemp = $&source_shift
 noise v(out) vsrc lin 1 403.5e6 403.5e6 1
 setplot noise1
 let total = onoise_spectrum^2

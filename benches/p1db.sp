@@ -9,7 +9,7 @@ mitvga input 1 dB compression at 403.5 MHz, code 31, from one transient power st
 
 * supply and reference
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*(temper+273.15)/300.15
+biref vdd iref i=10u*(0.7*(temper+273.15)/300.15+0.3)
 
 * code 31, normal mode, through 1 kohm
 vhigh high 0 {vdd}
@@ -55,7 +55,7 @@ let w0 = 2*pi*403.5e6
 let t_stop = 27*dwell
 save v(out) v(rfin) @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
 tran 20p $&t_stop 0 50p
-linearize v(out) @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
+linearize v(out) v(rfin) @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
 let vo = v(out)
 let isb_sink = @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id]
 let out_sink = @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
@@ -63,7 +63,8 @@ let sw = sin(w0*time)
 let cw = cos(w0*time)
 let dt = time[1] - time[0]
 
-* fundamental of out over the last 20 cycles of each step, over the EMF
+* fundamentals of out and rfin over the last 20 cycles of each step, gain as V(out) over V(rfin)
+let vi = v(rfin)
 let gain = vector(27)
 let level = vector(27) - 40
 let k = 0
@@ -72,8 +73,9 @@ while k < 27
   let a = floor(((k + 1)*dwell - 20*period)/dt)
   let o_i = mean(vo[a,b]*sw[a,b]) - mean(vo[a,b])*mean(sw[a,b])
   let o_q = mean(vo[a,b]*cw[a,b]) - mean(vo[a,b])*mean(cw[a,b])
-  let emf = sqrt(8*50*1e-3*10^(level[k]/10))
-  let gain[k] = db(2*sqrt(o_i^2 + o_q^2)/emf)
+  let i_i = mean(vi[a,b]*sw[a,b]) - mean(vi[a,b])*mean(sw[a,b])
+  let i_q = mean(vi[a,b]*cw[a,b]) - mean(vi[a,b])*mean(cw[a,b])
+  let gain[k] = db(sqrt(o_i^2 + o_q^2)/sqrt(i_i^2 + i_q^2))
   if level[k] = -30
     let isb_min = 1000*vecmin(isb_sink[a,b])
     let out_min = 1000*vecmin(out_sink[a,b])
@@ -99,6 +101,7 @@ while k < 27
 end
 let gain_max = vecmax(gain) - small
 print level gain
+echo "small_signal_gain_db = $&small"
 echo "isb_sink_min_ma = $&isb_min"
 echo "out_sink_min_ma = $&out_min"
 echo "expansion_max_db = $&gain_max"

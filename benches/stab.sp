@@ -7,7 +7,7 @@ mitvga input-loop phase margin with the input open, and Re(Zin)
 
 * supply and reference
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*(temper+273.15)/300.15
+biref vdd iref i=10u*(0.7*(temper+273.15)/300.15+0.3)
 
 * codes 0 and 31 only, so all bits move together
 vcode c 0 {bit*vdd}

@@ -7,7 +7,7 @@ mitvga supply current at code 31 in normal mode, from a transient
 * The block's own supply feeds nothing else, so its current is the block's alone.
 vdd vdd 0 PWL(0 0 {ramp} {vdd})
 vbench bench 0 PWL(0 0 {ramp} {vdd})
-biref bench iref i=10u*(temper+273.15)/300.15*min(1, time/{ramp})
+biref bench iref i=10u*(0.7*(temper+273.15)/300.15+0.3)*min(1, time/{ramp})
 
 * code 31, normal mode, through 1 kohm
 rcode0 bench code0 1k

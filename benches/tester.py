@@ -19,7 +19,7 @@ FIXTURE = """\
 .param bit4={floor(code/16)-2*floor(code/32)}
 
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*(temper+273.15)/300.15
+biref vdd iref i=10u*(0.7*(temper+273.15)/300.15+0.3)
 
 vcode0 c0 0 {bit0*vdd}
 vcode1 c1 0 {bit1*vdd}

@@ -8,6 +8,9 @@ xgv b1 o2 vg8 vg8c vdd vss gv_stage
 xdac code0 code1 code2 code3 code4 ib_dac vg8 vg8c vdd vss dac
 xout o2 out tout test_en ib_out vdd vss out_buf
 
+* estimated bond pad and ESD clamp at rfin
+cpad_rfin rfin vss 0.5p
+
 * estimated wiring between blocks
 cw_rfin rfin vss 60f
 cw_o1 o1 vss 15f

@@ -4,16 +4,26 @@ import os
 import sys
 
 CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "nom"},
-    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -20, "rescap": "high"},
-    "ff_hot": {"process": "ff", "vdd": 1.89, "temp": 85, "rescap": "low"},
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -20, "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.89, "temp": 85, "res": "low", "cap": "low"},
+    "ss_hot": {"process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high"},
+    "ff_cold": {"process": "ff", "vdd": 1.71, "temp": -20, "res": "low", "cap": "low"},
 }
+
+# iref: 10 uA at 27 C, 70 % proportional to absolute temperature and 30 % constant
+IREF_PTAT_SHARE = 0.7
 
 _RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
 
 # Start-up lines of the sign-off runs. In HSPICE mode the kit's model bin follows the finger
 # width (W/nf); without it the bin follows the total width and mirror ratios move.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def iref_scale(temp):
+    """iref at temp (C) over its 27 C value."""
+    return IREF_PTAT_SHARE * (temp + 273.15) / 300.15 + 1 - IREF_PTAT_SHARE
 
 
 def write_spiceinit(folder):
@@ -39,27 +49,27 @@ def header(corner, seed=None):
         raise KeyError(f"unknown corner {corner!r}")
     c = CORNERS[corner]
     base = pdk_combined()
-    p, rc = c["process"], c["rescap"]
+    p, res, cap = c["process"], c["res"], c["cap"]
     mismatch = 0 if seed is None else 1
     lines = [
-        f"* {corner}: {p}, {c['vdd']} V, {c['temp']} C, res and cap {rc}",
+        f"* {corner}: {p}, {c['vdd']} V, {c['temp']} C, res {res}, cap {cap}",
         f".param MC_MM_SWITCH={mismatch}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {base}/continuous/parameters_fet_{p}.spice",
-        f".include {base}/continuous/parameters_res_{rc}.spice",
-        f".include {base}/continuous/parameters_cap_{rc}.spice",
+        f".include {base}/continuous/parameters_res_{res}.spice",
+        f".include {base}/continuous/parameters_cap_{cap}.spice",
     ]
     for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {base}/continuous/models_{name}.spice")
-    tag = _RESCAP_FILE[rc]
+    rescap = f"res_{_RESCAP_FILE[res]}__cap_{_RESCAP_FILE[cap]}"
     lines += [
         f".include {base}/corners/{p}.spice",
         f".include {base}/corners/{p}/specialized_cells.spice",
-        f".include {base}/rescap/res_{tag}__cap_{tag}.spice",
-        f".include {base}/rescap/res_{tag}__cap_{tag}__lin.spice",
+        f".include {base}/rescap/{rescap}.spice",
+        f".include {base}/rescap/{rescap}__lin.spice",
     ]
     if seed is not None:
         lines.append(f".option seed={seed}")

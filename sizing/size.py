@@ -9,7 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from corners import CORNERS  # noqa: E402
+from corners import CORNERS, iref_scale  # noqa: E402
 
 NUMERIC = ("l", "wf", "vsb", "vgs", "vds", "id", "gm", "gds", "cgg", "gm_id", "ft", "gm_gds", "id_w")
 DEFAULT_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -113,14 +113,14 @@ def operating_point(curves, corner, length, wf, vds, gm_id, vsb=0.0):
     return _blend(_blend(at(b0, v0), at(b0, v1), tv), _blend(at(b1, v0), at(b1, v1), tv), tb)
 
 
-def corner_current(current, corner, ptat=True):
-    """Every current is a mirror of the PTAT reference, so it follows absolute temperature."""
-    if not ptat:
+def corner_current(current, corner, follows_iref=True):
+    """Every current is a mirror of iref, so it follows iref's temperature law."""
+    if not follows_iref:
         return current
-    return current * (CORNERS[corner]["temp"] + 273.15) / 300.15
+    return current * iref_scale(CORNERS[corner]["temp"])
 
 
-def size(curves, corners, length, wf, vds, current, gm_id, ptat=True, vsb=0.0):
+def size(curves, corners, length, wf, vds, current, gm_id, follows_iref=True, vsb=0.0):
     """Width that reaches gm_id at the given current in every corner; the widest one wins."""
     if current <= 0 or gm_id <= 0:
         raise TableError("current and gm/ID must be positive")
@@ -129,7 +129,7 @@ def size(curves, corners, length, wf, vds, current, gm_id, ptat=True, vsb=0.0):
     for corner in corners:
         point = operating_point(curves, corner, length, wf, vds, gm_id, vsb)
         points.append(point)
-        width = corner_current(current, corner, ptat) / point["id_w"]
+        width = corner_current(current, corner, follows_iref) / point["id_w"]
         if result is None or width > result["w"]:
             result = {"w": width, "corner": corner, "point": point}
     result["ft_min"] = min(p["ft"] for p in points)
@@ -158,7 +158,7 @@ def size_all(points, tables, corners=DEFAULT_CORNERS):
         current, gm_id = design(entry)
         wf = float(entry["wf"])
         result = size(cache[kind], corners, float(entry["l"]), wf, float(entry["vds"]), current, gm_id,
-                      entry.get("ptat", True), float(entry.get("vsb", 0.0)))
+                      entry.get("follows_iref", True), float(entry.get("vsb", 0.0)))
         rows.append({"block": entry["block"], "name": entry["name"], "kind": kind,
                      "instance": entry.get("instance", ""),
                      "l": float(entry["l"]), "wf": wf, "id": current, "gm_id": gm_id,

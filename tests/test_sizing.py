@@ -123,16 +123,17 @@ def test_finger_width_not_swept_is_refused():
         size.size(curves, ("tt",), 0.15, 2.0, 0.5, 100e-6, 10.0)
 
 
-# PTAT bias currents
-def test_current_follows_absolute_temperature():
+# bias currents follow iref, 70 % PTAT and 30 % constant
+def test_current_follows_the_reference_law():
     assert size.corner_current(1e-3, "tt") == pytest.approx(1e-3)
-    assert size.corner_current(1e-3, "ff_hot") == pytest.approx(1e-3 * 358.15 / 300.15)
-    assert size.corner_current(1e-3, "ss_cold", ptat=False) == pytest.approx(1e-3)
+    assert size.corner_current(1e-3, "ff_hot") == pytest.approx(1e-3 * (0.7 * 358.15 / 300.15 + 0.3))
+    assert size.corner_current(1e-3, "ss_cold") == pytest.approx(1e-3 * (0.7 * 253.15 / 300.15 + 0.3))
+    assert size.corner_current(1e-3, "ss_cold", follows_iref=False) == pytest.approx(1e-3)
 
 
 def test_cold_corner_needs_less_width_at_its_lower_current():
     curves = size.load(case("sizing", "corners"), "nfet", ("ss_cold",))
-    fixed = size.size(curves, ("ss_cold",), 0.15, 1.0, 0.5, 100e-6, 10.0, ptat=False)
+    fixed = size.size(curves, ("ss_cold",), 0.15, 1.0, 0.5, 100e-6, 10.0, follows_iref=False)
     scaled = size.size(curves, ("ss_cold",), 0.15, 1.0, 0.5, 100e-6, 10.0)
     assert fixed["w"] == pytest.approx(10.0)
-    assert scaled["w"] == pytest.approx(10.0 * 253.15 / 300.15)
+    assert scaled["w"] == pytest.approx(10.0 * (0.7 * 253.15 / 300.15 + 0.3))
