@@ -4,7 +4,7 @@ KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
 BENCHES := ac noise p1db supply chain stab trim trim_rin40
 
-.PHONY: all tables sizes test sim signoff ci offset results clean
+.PHONY: all tables sizes test sim signoff ci offset results clean crossings mismatch
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
 all: tables sizes
@@ -43,3 +43,14 @@ clean:
 # datasheet tables and plots from the last sign-off run
 results:
 	$(PYTHON) doc/results.py --label "$(RUN_LABEL)"
+
+# outside CI: each block's shortest bench at the crossings, and mismatch at the extreme corners
+crossings:
+	$(PYTHON) benches/crossings.py --out build/crossings
+
+mismatch:
+	@mkdir -p build/mismatch
+	@for corner in ss_hot ff_cold; do for bench in ac trim; do \
+	  signoff sim signoff/mitvga.toml $$bench --corner $$corner --samples 16 > build/mismatch/$$bench.$$corner.txt 2>&1; \
+	  status=$$?; cat build/mismatch/$$bench.$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
+	done; done

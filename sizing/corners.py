@@ -11,6 +11,18 @@ CORNERS = {
     "ff_cold": {"process": "ff", "vdd": 1.71, "temp": -20, "res": "low", "cap": "low"},
 }
 
+# Crossings run outside the sign-off: process against supply and temperature, and the
+# passives against each other, which the sign-off corners always pair.
+CROSSINGS = {
+    "sf": {"process": "sf", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
+    "fs": {"process": "fs", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
+    "ff_hot_low_supply": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
+    "ss_hot_high_supply": {"process": "ss", "vdd": 1.89, "temp": 85, "res": "high", "cap": "high"},
+    "tt_res_high_cap_low": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "low"},
+    "ss_hot_res_high_cap_low": {"process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "low"},
+    "tt_res_low_cap_high": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "high"},
+}
+
 # iref: 10 uA at 27 C, 70 % proportional to absolute temperature and 30 % constant
 IREF_PTAT_SHARE = 0.7
 
@@ -44,10 +56,10 @@ def pdk_combined():
 
 
 def header(corner, seed=None):
-    """Model lines for one corner, the same set that the sign-off runs load."""
-    if corner not in CORNERS:
+    """Model lines for one corner or crossing, the same set that the sign-off runs load."""
+    c = CORNERS.get(corner) or CROSSINGS.get(corner)
+    if c is None:
         raise KeyError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
     base = pdk_combined()
     p, res, cap = c["process"], c["res"], c["cap"]
     mismatch = 0 if seed is None else 1
