@@ -43,27 +43,16 @@ let nf = 10*log10(factor)
 echo "nf_top_db = $&nf"
 echo "noise_factor_top = $&factor"
 
-* share of the noise factor of the main devices
-let share_m4 = onoise.m.xdut.xlna.xcore.xin.xm4.msky130_fd_pr__nfet_01v8^2/source
-let share_m3 = onoise.m.xdut.xlna.xcore.xin.xm3.msky130_fd_pr__pfet_01v8^2/source
-let share_m3b = onoise.m.xdut.xlna.xcore.xin.xm3b.msky130_fd_pr__pfet_01v8^2/source
-let share_m4c = onoise.m.xdut.xlna.xcore.xin.xm4c.msky130_fd_pr__nfet_01v8^2/source
-let share_m1 = onoise.m.xdut.xlna.xcore.xin.xm1.msky130_fd_pr__nfet_01v8^2/source
-let share_m2 = onoise.m.xdut.xlna.xcore.xin.xm2.msky130_fd_pr__nfet_01v8^2/source
-let share_m5 = onoise.m.xdut.xlna.xcore.xisb.xm5.msky130_fd_pr__nfet_01v8^2/source
-let share_m6 = onoise.m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8^2/source
+* shares of the noise factor
+* Devices inside the core are renumbered once it is extracted, so the core is read as the
+* remainder, with the bias block and the later blocks' resistors in it. noise_contributions.txt
+* holds every device's own share.
 let share_m7 = onoise.m.xdut.xlna.xgv.xm7.msky130_fd_pr__pfet_01v8^2/source
 let share_m8 = onoise.m.xdut.xlna.xgv.xm8.msky130_fd_pr__nfet_01v8^2/source
 let share_follower = onoise.m.xdut.xlna.xout.xfn.msky130_fd_pr__nfet_01v8^2/source
 let share_sink = onoise.m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8^2/source
-echo "share_m4 = $&share_m4"
-echo "share_m3 = $&share_m3"
-echo "share_m3b = $&share_m3b"
-echo "share_m4c = $&share_m4c"
-echo "share_m1 = $&share_m1"
-echo "share_m2 = $&share_m2"
-echo "share_m5 = $&share_m5"
-echo "share_m6 = $&share_m6"
+let share_remainder = factor - 1 - share_m7 - share_m8 - share_follower - share_sink
+echo "share_remainder = $&share_remainder"
 echo "share_m7 = $&share_m7"
 echo "share_m8 = $&share_m8"
 echo "share_out_follower = $&share_follower"

@@ -45,12 +45,12 @@ foreach code_now 0 31
   alter vprobe acmag=1
   alter iprobe acmag=0
   alter iin acmag=0
-  ac dec 40 1e6 1e11
+  ac dec 40 1e5 1e11
   let vx = v(o1)
   let ix = i(vprobe)
   alter vprobe acmag=0
   alter iprobe acmag=1
-  ac dec 40 1e6 1e11
+  ac dec 40 1e5 1e11
   let loop = -1/(1 - 1/(2*(ac1.ix*v(o1) - ac1.vx*i(vprobe)) + ac1.vx + i(vprobe)))
   let loop_db = db(loop)
   let loop_deg = 180/pi*ph(loop)
@@ -65,12 +65,12 @@ foreach code_now 0 31
   let pm_rise = 180 - abs(phase_rise)
   let pm_fall = 180 - abs(phase_fall)
   let pm = min(pm_rise, pm_fall)
-  echo "code $code_now loop gain at 1 MHz $&dc_gain dB, margin $&pm_rise deg at $&f_rise Hz, $&pm_fall deg at $&f_fall Hz"
+  echo "code $code_now loop gain at 100 kHz $&dc_gain dB, margin $&pm_rise deg at $&f_rise Hz, $&pm_fall deg at $&f_fall Hz"
 
   * input impedance with the loop closed
   alter iprobe acmag=0
   alter iin acmag=1
-  ac dec 40 1e6 1e10
+  ac dec 40 1e5 1e10
   let rezin = real(v(rfin))
   let rezin_min = vecmin(rezin)
   echo "code $code_now least Re(Zin) $&rezin_min ohm"

@@ -27,10 +27,10 @@ cw_ib_isb ib_isb vss 20f
 cw_ib_out ib_out vss 30f
 cw_ib_dac ib_dac vss 20f
 
-* Estimated p-well to deep n-well junctions of the three followers (20 x 15, 8 x 9 and
+* Estimated p-well to deep n-well junctions of the three followers (24 x 18, 8 x 9 and
 * 25.5 x 9 um wells at 1.2 V reverse bias, tt). They stand in for the kit's pw2dn diode,
 * whose series resistance of a few pohm makes ngspice inject tens of uA into the node.
-cj_b1 b1 vdd 99f
+cj_b1 b1 vdd 139f
 cj_out out vdd 29f
 cj_tout tout vdd 80f
 .ends mitvga_open
