@@ -81,6 +81,13 @@ end
 .end
 """
 
+# every part is trimmed at this one condition, whatever its corner
+TESTER_TEMP_C = 27
+TESTER_VDD = 1.8
+
+TEMP_LINE = re.compile(r"^\s*\.temp\s", re.IGNORECASE)
+VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 READING = re.compile(rf"^reading (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$")
 NORMAL = re.compile(rf"^normal (\d+) ({NUMBER})\s*$")
@@ -101,6 +108,22 @@ def deck(header, netlist, root, shunt=None):
         lines.append(f"rdie rfin 0 {float(shunt)}")
     lines.append(CONTROL)
     return "\n".join(lines)
+
+
+def at_condition(header, temp_c=TESTER_TEMP_C, vdd=TESTER_VDD):
+    """The corner's model header with its temperature and supply replaced, and nothing else.
+
+    Process, passives and the mismatch seed stay as the corner has them, so the tester
+    sees the same part. A header without exactly one .temp and one vdd line is refused.
+    """
+    lines = header.splitlines()
+    for name, pattern in (("temperature", TEMP_LINE), ("supply", VDD_LINE)):
+        found = [k for k, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise TrimError(f"model header has {len(found)} {name} lines, not one")
+    return "\n".join(f".temp {temp_c}" if TEMP_LINE.match(line)
+                     else f".param vdd={vdd}" if VDD_LINE.match(line)
+                     else line for line in lines) + "\n"
 
 
 def parse(log):
@@ -140,6 +163,7 @@ def parse(log):
 
 def measure(header, netlist, root, folder, shunt=None):
     """Run the tester deck in folder and return its readings and normal-mode gains."""
+    os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "tester.sp")
     with open(path, "w") as handle:
         handle.write(deck(header, netlist, root, shunt))

@@ -128,11 +128,137 @@ def test_broken_tester_log_fails(name, message):
         tester.parse(read_case(name))
 
 
+HEADER = """* ss_cold
+.param MC_MM_SWITCH=1
+.include models_fet.spice
+.option seed=7
+.temp -20
+.param vdd=1.71
+"""
+
+
+def bench_env(monkeypatch, tmp_path, header=HEADER):
+    path = tmp_path / "header.spice"
+    path.write_text(header)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(trim_bench, "load_offset", lambda: -3.0)
+    return str(path)
+
+
+def two_conditions(own_log):
+    """A tester whose answer depends on the header it is given: 27 C, 1.8 V or the corner's."""
+    def measure(header, *args):
+        with open(header) as handle:
+            text = handle.read()
+        return tester.parse(read_case("tester_27c.log" if ".temp 27\n" in text else own_log))
+    return measure
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
+
+
+# tester condition
+def test_tester_header_changes_only_temperature_and_supply():
+    changed = tester.at_condition(HEADER)
+    assert changed.splitlines() == [
+        "* ss_cold", ".param MC_MM_SWITCH=1", ".include models_fet.spice", ".option seed=7",
+        ".temp 27", ".param vdd=1.8"]
+    assert tester.at_condition(HEADER, temp_c=85, vdd=1.89).splitlines()[4:] == [".temp 85", ".param vdd=1.89"]
+
+
+@pytest.mark.parametrize("header, message", [
+    (HEADER.replace(".temp -20\n", ""), "0 temperature lines"),
+    (HEADER + ".param vdd=1.89\n", "2 supply lines"),
+    ("", "0 temperature lines"),
+])
+def test_header_without_one_temperature_and_supply_is_refused(header, message):
+    with pytest.raises(trim.TrimError, match=message):
+        tester.at_condition(header)
+
+
+def test_bench_trims_at_the_tester_and_reads_at_the_corner(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+    monkeypatch.setattr(tester, "measure", two_conditions("own_cold.log"))
+    trim_bench.main([])
+    out = figures(capsys.readouterr().out)
+    # Picked from the corner's own readings, the code would be 22 (predicted 19.9 dB there).
+    assert out["trim_code"] == 20
+    assert out["predicted_gain_db"] == pytest.approx(20.0, abs=1e-4)
+    assert out["tester_trimmed_gain_db"] == pytest.approx(20.0, abs=1e-4)
+    assert out["trimmed_gain_db"] == pytest.approx(19.3, abs=1e-4)
+    assert out["untrimmed_gain_db"] == pytest.approx(12.0 + 0.4 * 16 - 0.7, abs=1e-4)
+    assert out["offset_seen_db"] == pytest.approx(-3.0, abs=1e-4)
+    assert out["offset_seen_own_db"] == pytest.approx(-3.2, abs=1e-4)
+    assert out["test_span_low_db"] == pytest.approx(9.0, abs=1e-4)
+    assert out["test_span_high_db"] == pytest.approx(12.0 + 0.4 * 31 - 3.0, abs=1e-4)
+
+
+def test_bench_gives_the_tester_the_corner_at_27_c_and_1_8_v(monkeypatch, tmp_path):
+    own = bench_env(monkeypatch, tmp_path)
+    seen = []
+
+    def measure(header, netlist, root, folder, shunt=None):
+        with open(header) as handle:
+            seen.append((header, handle.read(), folder))
+        return tester.parse(read_case("tester_27c.log"))
+
+    monkeypatch.setattr(tester, "measure", measure)
+    trim_bench.main([])
+    (first, first_text, first_folder), (second, second_text, second_folder) = seen
+    assert first != own and first_text == tester.at_condition(HEADER)
+    assert second == own and second_text == HEADER
+    assert first_folder != second_folder
+
+
+def test_bench_fails_on_a_garbled_reading_at_the_corner(monkeypatch, tmp_path):
+    bench_env(monkeypatch, tmp_path)
+    monkeypatch.setattr(tester, "measure", two_conditions("own_garbled.log"))
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.main([])
+    assert stop.value.code not in (0, None)
+    assert "unreadable" in str(stop.value.code)
+
+
+def test_bench_fails_on_a_missing_corner_log(monkeypatch, tmp_path):
+    bench_env(monkeypatch, tmp_path)
+    monkeypatch.setattr(tester, "measure", two_conditions("empty.log"))
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.main([])
+    assert "missing" in str(stop.value.code)
+
+
+def test_bench_refuses_a_header_without_temperature(monkeypatch, tmp_path):
+    bench_env(monkeypatch, tmp_path, HEADER.replace(".temp -20\n", ""))
+    monkeypatch.setattr(tester, "measure", two_conditions("own_cold.log"))
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.main([])
+    assert "temperature" in str(stop.value.code)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_reports_the_worst_s11_and_the_span_in_either_order(monkeypatch, tmp_path, capsys, order):
+    bench_env(monkeypatch, tmp_path)
+    gains = {code: 9.0 + 0.5 * code for code in trim.CODES}
+    s11 = {code: -0.05 for code in trim.CODES}
+    s11[3] = 0.2
+    s11[27] = -0.1
+    readings = {code: (10 ** (gains[code] / 20) * (1 + s11[code]), s11[code]) for code in trim.CODES}
+    readings = dict(sorted(readings.items(), reverse=order < 0))
+    normal = {code: gains[code] + 3.0 for code in trim.CODES}
+    monkeypatch.setattr(tester, "measure", lambda *args, **kwargs: (readings, normal))
+    trim_bench.main([])
+    out = figures(capsys.readouterr().out)
+    assert out["tester_s11_db"] == pytest.approx(20 * math.log10(0.2))
+    assert out["test_span_low_db"] == pytest.approx(9.0)
+    assert out["test_span_high_db"] == pytest.approx(9.0 + 0.5 * 31)
+
+
 def test_bench_exits_non_zero_when_19_db_is_the_top(monkeypatch, tmp_path):
     log = read_case("top_19db.log")
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench_env(monkeypatch, tmp_path)
     monkeypatch.setattr(trim_bench, "load_offset", lambda: 0.0)
     monkeypatch.setattr(tester, "measure", lambda *args: tester.parse(log))
     with pytest.raises(SystemExit) as stop:
@@ -142,13 +268,19 @@ def test_bench_exits_non_zero_when_19_db_is_the_top(monkeypatch, tmp_path):
 
 
 def test_bench_fails_when_ngspice_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(trim_bench, "load_offset", lambda: 0.0)
+    # the header points at no models and the cells file is absent
+    bench_env(monkeypatch, tmp_path)
     with pytest.raises(SystemExit) as stop:
         trim_bench.main([])
     assert stop.value.code not in (0, None)
+
+
+def test_bench_fails_without_a_header(monkeypatch, tmp_path):
+    bench_env(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.main([])
+    assert "no model header" in str(stop.value.code)
 
 
 def test_tester_deck_has_the_die_shunt_only_when_asked():

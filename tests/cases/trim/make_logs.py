@@ -43,6 +43,15 @@ def main():
         "top_19db.log": log(curve(19.0, 8.0), curve(19.0, 8.0)),
         "empty.log": "",
     }
+
+    # One part read twice: on the tester (27 C, 1.8 V), where 20 dB falls exactly on code
+    # 20 with a 3.0 dB test-path offset, and at a cold, low-supply corner, where every
+    # normal-mode gain is 0.7 dB lower and the test path 0.9 dB lower.
+    tester_normal = [12.0 + 0.4 * k for k in range(32)]
+    own_normal = [g - 0.7 for g in tester_normal]
+    cases["tester_27c.log"] = log([g - 3.0 for g in tester_normal], tester_normal)
+    cases["own_cold.log"] = log([g - 3.2 for g in own_normal], own_normal)
+    cases["own_garbled.log"] = log([g - 3.2 for g in own_normal], own_normal, garble=20)
     for name, text in cases.items():
         with open(name, "w") as handle:
             handle.write(text)
