@@ -96,5 +96,27 @@ echo "step_min_db = $&step_min"
 echo "step_max_db = $&step_max"
 echo "centre_db = $&centre"
 echo "range_db = $&span"
+
+* drift of every code from the tester's 27 C and 1.8 V, same process, passives and seed
+let drift = vector(32)
+let code_now = 0
+while code_now < 32
+  alterparam code = $&code_now
+  alterparam vdd = 1.8
+  reset
+  option temp = 27
+  ac lin 1 403.5e6 403.5e6
+  let g27 = db(v(out)/v(rfin))
+  setplot const
+  let drift[code_now] = gains[code_now] - ac1.g27
+  destroy all
+  let code_now = code_now + 1
+end
+let drift_low = vecmin(drift)
+let drift_high = vecmax(drift)
+let drift_worst = max(abs(drift_low), abs(drift_high))
+echo "drift_low_db = $&drift_low"
+echo "drift_high_db = $&drift_high"
+echo "drift_max_db = $&drift_worst"
 .endc
 .end

@@ -28,11 +28,11 @@ cw_ib_out ib_out vss 30f
 cw_ib_dac ib_dac vss 20f
 
 * Estimated p-well to deep n-well junctions of the three followers (24 x 18, 8 x 9 and
-* 25.5 x 9 um wells at 1.2 V reverse bias, tt). They stand in for the kit's pw2dn diode,
+* 50 x 18 um wells at 1.2 V reverse bias, tt). They stand in for the kit's pw2dn diode,
 * whose series resistance of a few pohm makes ngspice inject tens of uA into the node.
 cj_b1 b1 vdd 139f
 cj_out out vdd 29f
-cj_tout tout vdd 80f
+cj_tout tout vdd 300f
 .ends mitvga_open
 
 .subckt mitvga rfin out tout code0 code1 code2 code3 code4 test_en iref vdd vss
