@@ -2,7 +2,6 @@
 """Draw the core (in_stage and isb) as one matched block and write it to GDS."""
 import argparse
 import contextlib
-import re
 import sys
 from pathlib import Path
 
@@ -13,9 +12,9 @@ GRID = 0.005
 LAYER = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
              licon=(66, 44), li=(67, 20), mcon=(67, 44), met1=(68, 20), via=(68, 44),
              met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44), met4=(71, 20),
-             via4=(71, 44), met5=(72, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20),
-             npc=(95, 20), rpm=(86, 20), polyres=(66, 13))
-TEXT = dict(met1=(68, 5), met2=(69, 5), met3=(70, 5), met4=(71, 5), met5=(72, 5))
+             capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20), rpm=(86, 20),
+             polyres=(66, 13))
+TEXT = dict(met3=(70, 5), met4=(71, 5))
 
 # row geometry
 END = 0.31           # outer diffusion beyond the last gate
@@ -106,7 +105,7 @@ class Canvas:
     def via_array(self, via, x0, y0, x1, y1):
         """Fill a box that is drawn on both metals with cuts of one via layer."""
         size, space, inset = dict(via=(0.15, 0.17, 0.085), via2=(0.2, 0.2, 0.085),
-                                  via3=(0.2, 0.2, 0.09), via4=(0.8, 0.8, 0.31))[via]
+                                  via3=(0.2, 0.2, 0.09))[via]
         self.cuts(via, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
 
 
@@ -123,6 +122,8 @@ def read_netlist(paths):
                 continue
             if words[0].lower() == ".subckt":
                 cell = words[1]
+            elif words[0].lower() == ".ends":
+                cell = None
             elif words[0][0] in "Xx" and cell:
                 params = dict(word.split("=") for word in words if "=" in word)
                 nets = [word for word in words[1:] if "=" not in word]
@@ -133,6 +134,11 @@ def read_netlist(paths):
     return devices
 
 
+def poly_width(model):
+    """res_high_po_0p35 -> 0.35"""
+    return float(model.rsplit("_", 1)[1].replace("p", "."))
+
+
 class Ledger:
     """What has been drawn, per schematic instance, for the closing comparison."""
 
@@ -141,15 +147,16 @@ class Ledger:
         self.res = {}
         self.cap = {}
 
-    def finger(self, device, width, length):
-        entry = self.mos.setdefault(device, dict(w=0.0, l=set(), nf=0))
+    def finger(self, device, kind, width, length, gate, diffusions):
+        entry = self.mos.setdefault(device, dict(w=0.0, l=set(), nf=0, kind=set(), nets=set()))
         entry["w"] += width
         entry["l"].add(length)
         entry["nf"] += 1
+        entry["kind"].add(kind)
+        entry["nets"].add((gate, frozenset(diffusions)))
 
     def compare(self, netlist):
         problems = []
-        drawn_names = set(self.mos) | set(self.res) | set(self.cap)
         for name, device in netlist.items():
             model = device["model"]
             if "fet" in model:
@@ -159,12 +166,20 @@ class Ledger:
                     continue
                 if abs(drawn["w"] - device["w"]) > 1e-6 or drawn["nf"] != device["nf"] \
                         or drawn["l"] != {device["l"]}:
+                    lengths = "/".join(f"{v:g}" for v in sorted(drawn["l"]))
                     problems.append(f"{name}: netlist w={device['w']:g} l={device['l']:g} "
-                                    f"nf={device['nf']}, drawn w={drawn['w']:g} "
-                                    f"l={sorted(drawn['l'])} nf={drawn['nf']}")
+                                    f"nf={device['nf']}, drawn w={drawn['w']:g} l={lengths} "
+                                    f"nf={drawn['nf']}")
+                drain, gate, source, _ = device["nets"]
+                if drawn["kind"] != {model.split("__")[1][0]}:
+                    kinds = "/".join(sorted(drawn["kind"]))
+                    problems.append(f"{name}: drawn as {kinds}fet, netlist {model}")
+                if drawn["nets"] != {(gate, frozenset((drain, source)))}:
+                    fingers = sorted((g, sorted(d)) for g, d in drawn["nets"])
+                    problems.append(f"{name}: netlist gate {gate} between {drain} and {source}, "
+                                    f"drawn {fingers}")
             elif "res_high_po" in model:
-                width = float(model.rsplit("_", 1)[1].replace("p", "."))
-                if self.res.get(name) != (width, device["l"]):
+                if self.res.get(name) != (poly_width(model), device["l"]):
                     problems.append(f"{name}: netlist {model} l={device['l']:g}, "
                                     f"drawn {self.res.get(name)}")
             elif "cap_mim" in model:
@@ -173,7 +188,7 @@ class Ledger:
                                     f"drawn {self.cap.get(name)}")
             else:
                 problems.append(f"{name}: no drawing for model {model}")
-        for name in sorted(drawn_names - set(netlist)):
+        for name in sorted((set(self.mos) | set(self.res) | set(self.cap)) - set(netlist)):
             problems.append(f"{name} is drawn but not in the netlist")
         return problems
 
@@ -240,7 +255,8 @@ class Row:
             if bars:
                 cv.rect("npc", bars[0] - 0.1, wf + 0.26, bars[-1] + 0.1, wf + 0.63)
             for net, y in list(self.top_y.items()) + list(self.bottom_y.items()):
-                cv.rect("met2", track_span[0] - ox, y - TRACK_W / 2, track_span[1] - ox, y + TRACK_W / 2)
+                cv.rect("met2", track_span[0] - ox, y - TRACK_W / 2,
+                        track_span[1] - ox, y + TRACK_W / 2)
                 found.setdefault(net, []).append((cv.y(y), "track"))
             if self.rail:
                 xa, xb = [v - ox for v in (rail_span or track_span)]
@@ -281,6 +297,7 @@ class Row:
                 cv.via1(cx, ty)
 
         # gates, dummies strapped below to their left region, bars above
+        # A dummy has gate, source and drain on one net, even a signal net, so LVS drops it.
         run = []
         for k, gate in enumerate(strip.gates):
             gx = strip.gate_x[k]
@@ -291,13 +308,14 @@ class Row:
                 cv.rect("licon", centre - 0.085, -0.53, centre + 0.085, -0.36)
                 cv.rect("npc", centre - 0.185, -0.63, centre + 0.185, -0.26)
                 lx = strip.region_x[k]
-                cv.rect("li", min(lx - 0.085, centre - 0.165), -0.53, max(lx + 0.085, centre + 0.165), -0.36)
+                cv.rect("li", min(lx - 0.085, centre - 0.165), -0.53,
+                        max(lx + 0.085, centre + 0.165), -0.36)
                 cv.rect("li", lx - 0.085, -0.53, lx + 0.085, 0)
                 self._bar(cv, strip, run, bars)
                 run = []
                 continue
             net, device = gate
-            ledger.finger(device, wf, length)
+            ledger.finger(device, self.kind, wf, length, net, strip.regions[k:k + 2])
             cv.rect("poly", gx, -0.13, gx + length, wf + 0.28)
             if run and strip.gates[run[-1]][0] != net:
                 self._bar(cv, strip, run, bars)
@@ -329,7 +347,8 @@ class Row:
 def tap_ring(cv, kind, x0, y0, x1, y1, width=0.29):
     """Substrate (p) or n-well (n) tap ring around the inner box, with li and met1 on it."""
     implant = "psdm" if kind == "p" else "nsdm"
-    sides = ((x0 - width, y0 - width, x1 + width, y0, 0.06), (x0 - width, y1, x1 + width, y1 + width, 0.06),
+    sides = ((x0 - width, y0 - width, x1 + width, y0, 0.06),
+             (x0 - width, y1, x1 + width, y1 + width, 0.06),
              (x0 - width, y0, x0, y1, 0.2), (x1, y0, x1 + width, y1, 0.2))
     for a, b, c, e, inset in sides:
         horizontal = (c - a) > (e - b)
@@ -365,10 +384,11 @@ class Block:
                     oy = low + row.rail_y[1] if flip else low - row.rail_y[0]
                 else:
                     (net,) = previous.bottom
-                    shared = base - previous.bottom_y[net] if previous_flip else base + previous.bottom_y[net]
+                    shared = base + (-1 if previous_flip else 1) * previous.bottom_y[net]
                     oy = shared + row.bottom_y[net] if flip else shared - row.bottom_y[net]
             else:
-                oy = cursor + ROW_SPACE + (row.hi if flip else -row.lo) if index else (row.hi if flip else -row.lo)
+                start = cursor + ROW_SPACE if index else 0.0
+                oy = start + row.hi if flip else start - row.lo
             self.origins.append(oy)
             cursor = oy - row.lo if flip else oy + row.hi
         self.height = cursor
@@ -419,6 +439,10 @@ def halves(total, what):
     return (total // 2 + 1) // 2, total // 2 // 2
 
 
+def finger_width(device):
+    return snap(device["w"] / device["nf"])
+
+
 def pair_strip(rail, keys, units):
     """Dummy, one pair per unit key (units: key -> gate, device, drain), dummy."""
     strip = Strip(rail).dummy()
@@ -440,22 +464,27 @@ def inverter_pmos(netlist):
     centre = inner[:len(inner) // 2] + ["B"] * odd + inner[len(inner) // 2:]
 
     def row(keys):
-        return Row("p", netlist["in_stage.Xm3"]["l"], 2.0, [pair_strip("vdd", keys, units).dummy()],
+        return Row("p", netlist["in_stage.Xm3"]["l"], finger_width(netlist["in_stage.Xm3"]),
+                   [pair_strip("vdd", keys, units).dummy()],
                    "vdd", ["g3", "o1"], ["o1"], rail_tap=True)
     return Block([(row(outer), True, None), (row(centre), False, "track"),
-                  (row(inner[::-1]), True, "rail"), (row(outer[::-1]), False, "track")], ring_net="vdd")
+                  (row(inner[::-1]), True, "rail"), (row(outer[::-1]), False, "track")],
+                 ring_net="vdd")
 
 
 def inverter_nmos(netlist):
     """M4, M4l and M4r in the A rows and their cascodes in the B rows, stacked A B B A A B B A
     so that every row has its twin rotated about the block centre."""
-    nf = {key: netlist[f"in_stage.X{key}"]["nf"] for key in ("m4", "m4l", "m4r", "m4c", "m4lc", "m4cr")}
+    keys = ("m4", "m4l", "m4r", "m4c", "m4lc", "m4cr")
+    nf = {key: netlist[f"in_stage.X{key}"]["nf"] for key in keys}
     for key in ("m4", "m4r", "m4c", "m4lc", "m4cr"):
         assert nf[key] % 2 == 0, f"{key} is drawn in pairs"
     m4, m4r, m4l = (halves(nf[key] // 2, key) for key in ("m4", "m4r", "m4l"))
     odd = (nf["m4lc"] // 2) % 2
-    m4c, m4lc, m4cr = halves(nf["m4c"] // 2, "m4c"), halves(nf["m4lc"] // 2 - odd, "m4lc"), halves(nf["m4cr"] // 2, "m4cr")
-    lower = dict(M=("g4", "in_stage.Xm4", "n4"), R=("g4r", "in_stage.Xm4r", "d4r"), L=("gl", "in_stage.Xm4l", "nl"))
+    m4c, m4cr = halves(nf["m4c"] // 2, "m4c"), halves(nf["m4cr"] // 2, "m4cr")
+    m4lc = halves(nf["m4lc"] // 2 - odd, "m4lc")
+    lower = dict(M=("g4", "in_stage.Xm4", "n4"), R=("g4r", "in_stage.Xm4r", "d4r"),
+                 L=("gl", "in_stage.Xm4l", "nl"))
     upper = dict(C=("ib_rep", "in_stage.Xm4c", "n4"), K=("ib_rep", "in_stage.Xm4lc", "nl"))
     length, length_c = netlist["in_stage.Xm4"]["l"], netlist["in_stage.Xm4c"]["l"]
 
@@ -473,15 +502,16 @@ def inverter_nmos(netlist):
         strip = pair_strip("vss", keys, lower)
         if odd_finger:
             strip.finger(*lower["L"])
-        return Row("n", length, 2.0, [strip.dummy()], "vss", ["g4", "gl", "g4r"], ["n4", "nl", "d4r"],
-                   rail_tap=True)
+        return Row("n", length, finger_width(netlist["in_stage.Xm4"]), [strip.dummy()], "vss",
+                   ["g4", "gl", "g4r"], ["n4", "nl", "d4r"], rail_tap=True)
 
     def b_row(keys, count, replica_left):
         replica = Strip("g4r").dummy()
         for _ in range(count):
             replica.pair("ib_rep", "in_stage.Xm4cr", "d4r")
         strips = [replica.dummy(), pair_strip("o1", keys, upper).dummy()]
-        return Row("n", length_c, 2.0, strips if replica_left else strips[::-1], "o1", ["ib_rep"],
+        return Row("n", length_c, finger_width(netlist["in_stage.Xm4c"]),
+                   strips if replica_left else strips[::-1], "o1", ["ib_rep"],
                    ["n4", "nl", "g4r", "d4r"])
 
     return Block([(a_row(a_outer), True, None),
@@ -510,13 +540,14 @@ def mirror_rows(netlist, cell, mirror, diode, nets):
     side = pairs // 4
     units = dict(S=(gate, f"{cell}.{mirror}", drain))
     length = netlist[f"{cell}.{mirror}"]["l"]
+    width = finger_width(netlist[f"{cell}.{mirror}"])
     assert netlist[f"{cell}.{diode}"]["l"] == length, f"{diode} and {mirror} differ in length"
-    first = Row("n", length, 2.0, [pair_strip(source, "S" * side, units).dummy(),
+    first = Row("n", length, width, [pair_strip(source, "S" * side, units).dummy(),
                                    diode_strip(diode_source, diode_net, f"{cell}.{diode}",
                                                netlist[f"{cell}.{diode}"]["nf"]),
                                    pair_strip(source, "S" * side, units).dummy()],
                 None, [gate, diode_net], [drain, source, diode_source, diode_net])
-    second = Row("n", length, 2.0, [pair_strip(source, "S" * (pairs - 2 * side), units).dummy()],
+    second = Row("n", length, width, [pair_strip(source, "S" * (pairs - 2 * side), units).dummy()],
                  None, [gate], [drain, source])
     return first, second
 
@@ -530,7 +561,7 @@ def follower_m1(netlist):
         strip.pair("g1", "in_stage.Xm1", "x")
     if device["nf"] % 2:
         strip.finger("g1", "in_stage.Xm1", "x")
-    m1 = Row("n", device["l"], device["w"] / device["nf"], [strip.dummy()], "vdd", ["g1"], ["x"])
+    m1 = Row("n", device["l"], finger_width(device), [strip.dummy()], "vdd", ["g1"], ["x"])
     return Block([(m2b, True, None), (m2a, False, None), (m1, False, None)], ring_net="vss")
 
 
@@ -542,11 +573,10 @@ def sink_m6(netlist):
 def follower_m5(netlist):
     """M5 in its own p-well: source and body on the b1 rail, drain on a vdd track."""
     device = netlist["isb.Xm5"]
-    wf = device["w"] / device["nf"]
     assert device["nf"] % 2 == 0, "M5 is drawn in pairs"
     units = dict(F=("g5", "isb.Xm5", "vdd"))
-    row = Row("n", device["l"], wf, [pair_strip("b1", "F" * (device["nf"] // 2), units).dummy()],
-              "b1", ["g5"], ["vdd"], rail_tap=True)
+    strip = pair_strip("b1", "F" * (device["nf"] // 2), units).dummy()
+    row = Row("n", device["l"], finger_width(device), [strip], "b1", ["g5"], ["vdd"], rail_tap=True)
     return Block([(row, False, None)], ring_net="b1")
 
 
@@ -639,7 +669,8 @@ def mim_field(cv, ledger, netlist, x0, y0):
             name = f"{prefix}_{count[key]}"
             device = netlist.get(name)
             assert device, f"{name} is in the field but not in the netlist"
-            assert (device["w"], device["l"]) == (MIM, MIM) and device["nets"] == [top, bottom], name
+            assert (device["w"], device["l"]) == (MIM, MIM) and device["nets"] == [top, bottom], \
+                f"{name} is not a {MIM:g} um unit from {top} to {bottom}"
             ledger.cap[name] = (MIM, MIM)
             ux, uy = x0 + c * PITCH, y0 + r * PITCH
             mim(cv, ux, uy)
@@ -689,7 +720,6 @@ CHANNEL = 11.0
 COLUMN_A = 0.0       # M2 and M1
 PMOS_X = 64.0
 NMOS_X = 118.0
-BANK_X = 173.0
 COLUMN_B = 222.0     # M5 over M6
 
 
@@ -757,7 +787,7 @@ def build(netlist):
     nmos = inverter_nmos(netlist)
     box_n = place(cv, ledger, nmos, NMOS_X, 0, "p")
     m5 = follower_m5(netlist)
-    box_5 = place(cv, ledger, m5, COLUMN_B + 4.0, 0, "p", extra=2.11)
+    box_5 = place(cv, ledger, m5, COLUMN_B + 4.0, 0, "p", extra=0.4 + 1.6 + 0.4 - 0.29)
     well = isolated_pwell(cv, box_5[0] - 0.4, box_5[1] - 0.4, box_5[2] + 0.4, box_5[3] + 0.4)
     m6 = sink_m6(netlist)
     box_6 = place(cv, ledger, m6, COLUMN_B, well[1] - 0.29 - 3.0, "p")
@@ -773,7 +803,7 @@ def build(netlist):
         ledger.cap[name] = (w, l)
         caps[name] = (x0, CAPS_TOP - l, w, l, device["nets"])
 
-    # straps: (net, x, low end, high end) with None for the block's own extent
+    # straps up into the channel
     strap = {}
 
     def run(block, net, x, hi=None, lo=None):
@@ -820,8 +850,8 @@ def build(netlist):
         heads = {}
         for name, x, net in items:
             device = netlist[name]
-            width = float(device["model"].rsplit("_", 1)[1].replace("p", "."))
-            lower, upper = resistor(cv, ledger, name, x, top - 2.05 - device["l"], width, device["l"])
+            lower, upper = resistor(cv, ledger, name, x, top - 2.05 - device["l"],
+                                    poly_width(device["model"]), device["l"])
             _, y = head_via(cv, upper)
             block.strap(cv, net, x, lo=y)
             heads[name] = (x, head_via(cv, lower)[1])
@@ -878,10 +908,13 @@ def build(netlist):
     cv.label("met3", "ib_isb", x1, y1)
 
     # bank beside the cascodes: links from the block's tracks to Rl, Rn and Rsh
-    rl = resistor(cv, ledger, "in_stage.Xrl", 178.0, -47.0, 0.35, netlist["in_stage.Xrl"]["l"])
-    rn = resistor(cv, ledger, "in_stage.Xrn", 181.0, -47.0, 0.69, netlist["in_stage.Xrn"]["l"])
-    length = netlist["in_stage.Xrsh"]["l"]
-    rsh = resistor(cv, ledger, "in_stage.Xrsh", 184.0, -49.0 - length, 0.69, length)
+    def beside(name, x, y):
+        device = netlist[name]
+        return resistor(cv, ledger, name, x, y, poly_width(device["model"]), device["l"])
+
+    rl = beside("in_stage.Xrl", 178.0, -47.0)
+    rn = beside("in_stage.Xrn", 181.0, -47.0)
+    rsh = beside("in_stage.Xrsh", 184.0, -49.0 - netlist["in_stage.Xrsh"]["l"])
     edge = nmos.x0 + nmos.width + 0.6
 
     def link(net, column, target_y, targets):
@@ -942,18 +975,20 @@ def build(netlist):
     cv.label("met3", "b1", 232.0, -10.0)
     cv.label("met4", "vss", 10.0, VSS_BUS)
     cv.label("met4", "vdd", 10.0, VDD_BUS)
-    return cv, ledger, dict(a=(col_a, box_a), p=(pmos, box_p), n=(nmos, box_n), m5=(m5, box_5), m6=(m6, box_6))
+    return cv, ledger
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/gds/core.gds"))
-    parser.add_argument("--draft", action="store_true")
     args = parser.parse_args()
     netlist = read_netlist([ROOT / "cells/in_stage.spice", ROOT / "cells/isb.spice"])
-    cv, ledger, _ = build(netlist)
+    try:
+        cv, ledger = build(netlist)
+    except AssertionError as error:
+        sys.exit(f"core.py: the netlist cannot be drawn as planned: {error}")
     problems = ledger.compare(netlist)
-    if problems and not args.draft:
+    if problems:
         sys.exit("core.py: the drawing and the netlist disagree:\n  " + "\n  ".join(problems))
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cv.cell)
