@@ -146,6 +146,19 @@ class Ledger:
         self.mos = {}
         self.res = {}
         self.cap = {}
+        self.positions = {}
+        self.centre = {}
+
+    def place(self, device, x, y):
+        self.positions.setdefault(device, []).append((x, y))
+
+    def centroids(self):
+        """Each matched device's finger centroid less the centre of its block."""
+        for device, points in sorted(self.positions.items()):
+            cx, cy = self.centre[device]
+            dx = sum(x for x, _ in points) / len(points) - cx
+            dy = sum(y for _, y in points) / len(points) - cy
+            yield device, len(points), round(dx, 3) + 0.0, round(dy, 3) + 0.0
 
     def finger(self, device, kind, width, length, gate, diffusions):
         entry = self.mos.setdefault(device, dict(w=0.0, l=set(), nf=0, kind=set(), nets=set()))
@@ -221,7 +234,8 @@ class Row:
     """Strips side by side with gate bars on the rail side. Regions on the rail net run up
     into the met1 rail, the others down to met2 tracks; gate contacts run up to met2 tracks."""
 
-    def __init__(self, kind, length, width, strips, rail, top, bottom, rail_tap=False):
+    def __init__(self, kind, length, width, strips, rail, top, bottom, rail_tap=False,
+                 gap=STRIP_GAP, axis=None):
         self.kind, self.length, self.width = kind, length, width
         self.strips, self.rail, self.top, self.bottom = strips, rail, top, bottom
         self.rail_tap = rail_tap
@@ -233,8 +247,9 @@ class Row:
             strip.gate_x = [x + END + k * (length + GAP) for k in range(count)]
             strip.region_x = ([x + 0.145] + [gx + length + GAP / 2 for gx in strip.gate_x[:-1]]
                               + [strip.x1 - 0.145])
-            x = strip.x1 + STRIP_GAP
+            x = strip.x1 + gap
         self.span = strips[-1].x1
+        self.axis = self.span / 2 if axis is None else axis(self)
         self.top_y = {net: width + FIRST_TRACK + k * TRACK_PITCH for k, net in enumerate(top)}
         self.bottom_y = {net: -FIRST_TRACK - k * TRACK_PITCH for k, net in enumerate(bottom)}
         last = width + FIRST_TRACK + (len(top) - 1) * TRACK_PITCH
@@ -316,6 +331,7 @@ class Row:
                 continue
             net, device = gate
             ledger.finger(device, self.kind, wf, length, net, strip.regions[k:k + 2])
+            ledger.place(device, cv.ox + gx + length / 2, cv.y(wf / 2))
             cv.rect("poly", gx, -0.13, gx + length, wf + 0.28)
             if run and strip.gates[run[-1]][0] != net:
                 self._bar(cv, strip, run, bars)
@@ -372,7 +388,8 @@ class Block:
         self.rows = rows
         self.ring_net = ring_net
         self.margin = margin
-        self.width = max(row.span for row, _, _ in rows)
+        self.half = max(max(row.axis, row.span - row.axis) for row, _, _ in rows)
+        self.width = 2 * self.half
         self.origins = []
         cursor = 0.0
         for index, (row, flip, join) in enumerate(rows):
@@ -402,10 +419,13 @@ class Block:
         self.box = box
         span = (x0 - 0.6, x0 + self.width + 0.6)
         for (row, flip, _), oy in zip(self.rows, self.origins):
-            ox = snap(x0 + (self.width - row.span) / 2)
+            ox = snap(x0 + self.half - row.axis)
             reach = (box[0], box[2]) if row.rail == self.ring_net else span
             for net, found in row.draw(cv, ledger, ox, y0 + oy, flip, span, reach).items():
                 self.tracks.setdefault(net, {}).update((snap(y), kind) for y, kind in found)
+            for strip in row.strips:
+                for gate in filter(None, strip.gates):
+                    ledger.centre[gate[1]] = (x0 + self.half, y0 + self.height / 2)
         return box
 
     def strap(self, cv, net, x, lo=None, hi=None):
@@ -502,24 +522,30 @@ def inverter_nmos(netlist):
         strip = pair_strip("vss", keys, lower)
         if odd_finger:
             strip.finger(*lower["L"])
+        # The odd finger hangs off the right end, so the rest still mirrors its twin row.
         return Row("n", length, finger_width(netlist["in_stage.Xm4"]), [strip.dummy()], "vss",
-                   ["g4", "gl", "g4r"], ["n4", "nl", "d4r"], rail_tap=True)
+                   ["g4", "gl", "g4r"], ["n4", "nl", "d4r"], rail_tap=True,
+                   axis=lambda row: (row.span - odd_finger * (length + GAP)) / 2)
 
-    def b_row(keys, count, replica_left):
+    def b_row(keys, count, replica_left, gap=STRIP_GAP):
         replica = Strip("g4r").dummy()
         for _ in range(count):
             replica.pair("ib_rep", "in_stage.Xm4cr", "d4r")
-        strips = [replica.dummy(), pair_strip("o1", keys, upper).dummy()]
+        main = pair_strip("o1", keys, upper).dummy()
+        strips = [replica.dummy(), main]
         return Row("n", length_c, finger_width(netlist["in_stage.Xm4c"]),
                    strips if replica_left else strips[::-1], "o1", ["ib_rep"],
-                   ["n4", "nl", "g4r", "d4r"])
+                   ["n4", "nl", "g4r", "d4r"], gap=gap, axis=lambda row: (main.x0 + main.x1) / 2)
 
+    # The centre row's extra M4lc pair lengthens its main strip, and its twin's replica strip
+    # moves out by half that so that M4cr stays centred.
     return Block([(a_row(a_outer), True, None),
                   (b_row(b_outer, m4cr[0], True), False, None),
                   (b_row(b_centre, m4cr[1], True), True, "rail"),
                   (a_row(a_inner, nf["m4l"] % 2 == 1), False, None),
                   (a_row(a_inner[::-1]), True, "rail"),
-                  (b_row(b_inner[::-1], m4cr[1], False), False, None),
+                  (b_row(b_inner[::-1], m4cr[1], False, STRIP_GAP + odd * (length_c + GAP)),
+                   False, None),
                   (b_row(b_outer[::-1], m4cr[0], False), True, "rail"),
                   (a_row(a_outer[::-1]), False, None)], ring_net="vss")
 
@@ -764,9 +790,9 @@ def place(cv, ledger, block, left, top, ring, extra=0.0):
 TAB_Y = CHANNEL - 1.65   # via3 under a tab: its met3 stays 1.34 um from the capm
 GL_BUS = 7.6
 O1_BUS = 4.5
-VSS_BUS = -110.5
-VDD_BUS = -117.5
-CAPS_TOP = -74.0
+VSS_BUS = -74.0
+VDD_BUS = -80.5
+IB_M2 = -70.7        # met4 run of ib_m2 just above the vss bus
 
 
 def tab(cv, x0, x1, y):
@@ -795,13 +821,14 @@ def build(netlist):
     # field and bias capacitors
     mim_field(cv, ledger, netlist, 0, CHANNEL)
     caps = {}
-    for name, x0 in (("in_stage.Xcf", 28.0), ("in_stage.Xcf2", 52.0), ("in_stage.Xcb", 114.0),
-                     ("in_stage.Xcgc", 178.0), ("isb.Xcf6", 226.0)):
+    for name, x0, top in (("in_stage.Xcf", 30.0, -26.5), ("in_stage.Xcf2", 65.0, -36.0),
+                          ("in_stage.Xcgc", 191.0, -2.0), ("in_stage.Xcb", 191.0, -36.0),
+                          ("isb.Xcf6", 224.0, -38.0)):
         device = netlist[name]
         w, l = device["w"], device["l"]
-        mim(cv, x0, CAPS_TOP - l, w, l)
+        mim(cv, x0, top - l, w, l)
         ledger.cap[name] = (w, l)
-        caps[name] = (x0, CAPS_TOP - l, w, l, device["nets"])
+        caps[name] = (x0, top - l, w, l)
 
     # straps up into the channel
     strap = {}
@@ -830,8 +857,8 @@ def build(netlist):
     tab(cv, 66.5, 111.5, TAB_Y)
     tab(cv, 128.5, 169.0, TAB_Y)
     tab(cv, 257.5, 277.0, TAB_Y)
-    for net, xs in (("g3", strap["g3"]), ("g4", strap["g4"]), ("g5", strap["g5"])):
-        for x in xs:
+    for net in ("g3", "g4", "g5"):
+        for x in strap[net]:
             cv.via3(x, TAB_Y)
     gl_x = sorted(strap["gl"])
     cv.rect("met4", gl_x[0] - 0.3, GL_BUS - 0.8, 252.0, GL_BUS + 0.8)
@@ -844,7 +871,7 @@ def build(netlist):
     cv.rect("met3", 226.0, O1_BUS - 1.3, 240.0, CHANNEL)
     cv.via_array("via3", 226.0, O1_BUS - 1.3, 240.0, O1_BUS + 1.3)
 
-    # resistor banks under the sinks: each top head takes a strap from the block above
+    # resistor banks under the blocks: each top head takes a strap from the block above
     def bank(block, box, items):
         top = box[1] - 0.29 - 1.6
         heads = {}
@@ -864,7 +891,7 @@ def build(netlist):
                                   ("isb.Xr6d", 265.6, "s6r"), ("isb.Xr6_1", 268.2, "s6"),
                                   ("isb.Xr6_2", 271.0, "s6"))))
     heads.update(bank(m5, box_6, (("isb.Xrb5", 258.0, "g5"),)))
-    heads.update(bank(pmos, box_p, (("in_stage.Xrp", 74.5, "g3"),)))
+    heads.update(bank(pmos, box_p, (("in_stage.Xrp", 110.6, "g3"),)))
 
     # second straps to lower heads and to the bias capacitors' tabs
     def jog(block, net, x, head):
@@ -874,32 +901,34 @@ def build(netlist):
 
     jog(col_a, "d2r", 11.5, "in_stage.Xrf2")
     jog(m6, "d6r", 263.5, "isb.Xrf6")
-    jog(pmos, "o1", 78.0, "in_stage.Xrp")
-    cap_tab = CAPS_TOP + 1.7
+    jog(pmos, "o1", 109.3, "in_stage.Xrp")
 
-    def cap_top(name, x):
-        x0, y0, w, l, _ = caps[name]
-        cv.rect("met4", x - 0.6, y0 + l - 0.5, x + 0.6, cap_tab + 0.35)
-        cv.via3(x, cap_tab)
-        return x
+    def cap_tab(name, x, side="top"):
+        """A met4 tab from a bias capacitor's top plate to a via3 1.7 um past its capm."""
+        x0, y0, w, l = caps[name]
+        y = y0 + l + 1.7 if side == "top" else y0 - 1.7
+        inner = y0 + l - 0.5 if side == "top" else y0 + 0.5
+        cv.rect("met4", x - 0.6, inner, x + 0.6, y + (0.35 if side == "top" else -0.35))
+        cv.via3(x, y)
+        return y
 
-    col_a.strap(cv, "g1", cap_top("in_stage.Xcf", 32.0), lo=cap_tab)
-    m6.strap(cv, "g6", cap_top("isb.Xcf6", 240.0), lo=cap_tab)
-    col_a.strap(cv, "g2", 40.0, lo=-66.0)
-    cv.via3(40.0, -66.0)
-    hwire(cv, "met4", 40.0, 60.0, -66.0, 0.6)
-    cv.via3(60.0, -66.0)
-    vwire(cv, "met3", cap_top("in_stage.Xcf2", 60.0), -66.0, cap_tab)
+    col_a.strap(cv, "g1", 40.0, lo=cap_tab("in_stage.Xcf", 40.0))
+    m6.strap(cv, "g6", 240.0, lo=cap_tab("isb.Xcf6", 240.0))
+    col_a.strap(cv, "g2", 51.6, lo=-30.0)
+    cv.via3(51.6, -30.0)
+    hwire(cv, "met4", 51.6, 70.0, -30.0, 0.6)
+    cv.via3(70.0, -30.0)
+    vwire(cv, "met3", 70.0, -30.0, cap_tab("in_stage.Xcf2", 70.0))
 
-    # ib_m2: both lower heads, the tab of Xcb, and the port
+    # ib_m2: both lower heads, a met4 run to the tab under Xcb, and the port
     (x1, y1), (x2, y2) = heads["in_stage.Xrb1"], heads["in_stage.Xrs2"]
-    vwire(cv, "met3", x1, y1, -68.0)
+    vwire(cv, "met3", x1, y1, IB_M2)
     hwire(cv, "met3", x2, x1, y2)
-    cv.via3(x1, -68.0)
-    hwire(cv, "met4", x1, 120.0, -68.0, 0.6)
-    cv.via3(120.0, -68.0)
-    vwire(cv, "met3", cap_top("in_stage.Xcb", 120.0), -68.0, cap_tab)
-    cv.label("met3", "ib_m2", 120.0, -70.0)
+    cv.via3(x1, IB_M2)
+    hwire(cv, "met4", x1, 196.0, IB_M2, 0.6)
+    cv.via3(196.0, IB_M2)
+    vwire(cv, "met3", 196.0, IB_M2, cap_tab("in_stage.Xcb", 196.0, "bottom"))
+    cv.label("met3", "ib_m2", 196.0, IB_M2 + 1.0)
 
     # ib_isb: both lower heads and the port
     (x1, y1), (x2, y2) = heads["isb.Xrb5"], heads["isb.Xrs6"]
@@ -930,10 +959,13 @@ def build(netlist):
     link("g4r", 175.7, (rl[0][1] + rl[0][3]) / 2, [rl[0], rn[0], rsh[1]])
     ib_rep_y = (rsh[0][1] + rsh[0][3]) / 2
     link("ib_rep", 174.1, ib_rep_y, [rsh[0]])
-    vwire(cv, "met3", cap_top("in_stage.Xcgc", 184.0), ib_rep_y, cap_tab)
-    cv.label("met3", "ib_rep", 184.0, cap_tab + 2.0)
+    tab_y = cap_tab("in_stage.Xcgc", 196.0, "bottom")
+    hwire(cv, "met3", 184.0, 187.4, ib_rep_y)
+    vwire(cv, "met3", 187.4, ib_rep_y, tab_y)
+    hwire(cv, "met3", 187.4, 196.0, tab_y)
+    cv.label("met3", "ib_rep", 187.4, -45.0)
 
-    # power: vss and vdd buses under the bias capacitors, wide plates down to them
+    # power: vss and vdd buses under the strip, wide plates down to them
     cv.rect("met4", -1.0, VSS_BUS - 2.5, 289.0, VSS_BUS + 2.5)
     cv.rect("met4", -1.0, VDD_BUS - 2.5, 289.0, VDD_BUS + 2.5)
 
@@ -941,9 +973,13 @@ def build(netlist):
         cv.rect("met3", x0, bus - 2.3, x1, y)
         cv.via_array("via3", x0, bus - 2.3, x1, bus + 2.3)
 
-    for name, (x0, y0, w, l, nets) in caps.items():
-        if nets[1] == "vss":
-            plate(x0 + 1.0, x0 + w - 1.0, y0, VSS_BUS)
+    for name, left, right in (("in_stage.Xcf2", 1.0, 29.0), ("isb.Xcf6", 1.0, 29.0),
+                              ("in_stage.Xcb", 10.0, 29.0)):
+        x0, y0, w, l = caps[name]
+        plate(x0 + left, x0 + right, y0, VSS_BUS)
+    # Xcgc's bottom plate reaches Xcb's across the gap between them.
+    x0, y0, w, l = caps["in_stage.Xcgc"]
+    cv.rect("met3", x0 + 20.0, caps["in_stage.Xcb"][1] + 29.0, x0 + 29.0, y0 + 1.0)
     for name, width in (("in_stage.Xr2d", 0.6), ("in_stage.Xr2_1", 1.2), ("in_stage.Xr2_2", 1.2),
                         ("isb.Xr6d", 0.6), ("isb.Xr6_1", 1.2), ("isb.Xr6_2", 1.2)):
         x, y = heads[name]
@@ -954,9 +990,9 @@ def build(netlist):
     plate(146.0, 170.0, -69.3, VSS_BUS)
     col_a.strap(cv, "vdd", 23.0, lo=-26.0)
     plate(21.0, 24.2, -26.0, VDD_BUS)
-    for x in (87.5, 95.0, 110.5):
+    for x in (98.8, 102.5, 106.2):
         pmos.strap(cv, "vdd", x, lo=-29.0)
-    plate(86.5, 111.5, -29.0, VDD_BUS)
+    plate(98.4, 106.6, -29.0, VDD_BUS)
     m5.strap(cv, "vdd", 278.0, lo=-35.5)
     ring_via(cv, well, 278.0, "bottom")
     plate(276.0, 280.5, -35.5, VDD_BUS)
@@ -970,7 +1006,7 @@ def build(netlist):
     # ports
     cv.label("met3", "rfin", 31.0, CHANNEL + 8 * PITCH + 15.0)
     cv.label("met4", "o1", 150.0, O1_BUS)
-    x0, y0, w, l, _ = caps["in_stage.Xcf"]
+    x0, y0, w, l = caps["in_stage.Xcf"]
     cv.label("met3", "fb", x0 - 0.1, y0 + l / 2)
     cv.label("met3", "b1", 232.0, -10.0)
     cv.label("met4", "vss", 10.0, VSS_BUS)
@@ -981,6 +1017,8 @@ def build(netlist):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/gds/core.gds"))
+    parser.add_argument("--centroids", action="store_true",
+                        help="print each transistor's finger centroid against its block centre")
     args = parser.parse_args()
     netlist = read_netlist([ROOT / "cells/in_stage.spice", ROOT / "cells/isb.spice"])
     try:
@@ -990,6 +1028,10 @@ def main():
     problems = ledger.compare(netlist)
     if problems:
         sys.exit("core.py: the drawing and the netlist disagree:\n  " + "\n  ".join(problems))
+    if args.centroids:
+        for device, count, dx, dy in ledger.centroids():
+            print(f"{device:18} {count:4} fingers, centroid {dx:+.3f} {dy:+.3f} um "
+                  "off the block's centre")
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cv.cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
