@@ -986,6 +986,7 @@ def build(netlist):
         plate(x - width / 2, x + width / 2, y, VSS_BUS)
     plate(25.8, 26.2, ring_via(cv, box_a, 26.0, "bottom"), VSS_BUS)
     plate(283.0, 288.0, ring_via(cv, box_6, 285.5, "bottom"), VSS_BUS)
+    # the cascode block's vss straps, gathered under it
     cv.rect("met3", 121.2, -70.8, 170.0, -69.3)
     plate(146.0, 170.0, -69.3, VSS_BUS)
     col_a.strap(cv, "vdd", 23.0, lo=-26.0)
