@@ -5,9 +5,11 @@
 * 10 uA at 27 C out through ib_dac, gm/ID 13, L 2 for matching
 XMref ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 
-* pedestal, 9 units
-* 20.25 uA, 81 fingers against the 40 of the reference
-XMped vg8 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=81 ad=11.89 as=11.89 pd=105.78 ps=105.78
+* pedestal, 9.2 units
+* 20.75 uA, 83 fingers against the 40 of the reference
+* Two fingers over 9 units hold the step from code 0 to 1 near 0.9 dB at every
+* corner, which leaves room for mismatch, at a cost of 0.17 dB of range.
+XMped vg8 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=83 l=2 nf=83 ad=12.18 as=12.18 pd=108.36 ps=108.36
 
 * binary units, 2.25 uA (9 fingers) each
 XMu0 unit0 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
@@ -61,13 +63,15 @@ XMbp4 code4_buf code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 * 20 to 90 uA, gm/ID 19 to 22, L 0.2, M8c / 4
 XM8cr vg8 vg8c n8r vss sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 * 20 to 90 uA, gm/ID 21 to 23, L 0.2, M8 / 4
-XM8r n8r vg8 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.2 nf=45 ad=13.34 as=13.34 pd=105.34 ps=105.34
+XM8r n8r vg8 s8r vss sky130_fd_pr__nfet_01v8 w=90 l=0.2 nf=45 ad=13.34 as=13.34 pd=105.34 ps=105.34
+* replica of Md, M8r's size
+XMdr s8r vg8 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.2 nf=45 ad=13.34 as=13.34 pd=105.34 ps=105.34
 
-* cascode bias, M8 drain at 0.21 to 0.33 V
-* 9 uA, 36 fingers of the reference
-XMbias vg8c ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02
-* 9 uA, gm/ID 22, L 0.2, 0.3 V across Rb
-XMcb vg8c vg8c vg8c_base vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XRb vg8c_base vss vss sky130_fd_pr__res_high_po_0p35 l=33
+* cascode bias, M8 at 0.14 to 0.28 V drain to source
+* 6.5 uA, 26 fingers of the reference
+XMbias vg8c ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=2 nf=26 ad=3.77 as=4.06 pd=33.54 ps=36.12
+* 6.5 uA, gm/ID 22, L 0.2, 0.3 V across Rb
+XMcb vg8c vg8c vg8c_base vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XRb vg8c_base vss vss sky130_fd_pr__res_high_po_0p35 l=46.5
 
 .ends dac
