@@ -20,5 +20,5 @@ Fix
   to nVt over the stage current at every code, so half of the rectified current gets
   through. The rise of the average current then cancels the large-signal drop of gm to
   second order. A 36 pF MIM keeps Md off the signal. With a 1 us dwell the largest
-  expansion is at most 0.025 dB at the five locked corners, at code 31 and at code 0 alike,
+  expansion at code 31 is at most 0.025 dB at the five locked corners (0.03 dB at code 0, tt),
   and IP1dB is -20.4 to -22.9 dBm (-21.7 dBm at tt, against -20.1 dBm before).
