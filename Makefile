@@ -2,12 +2,28 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
-BENCHES := ac noise p1db supply chain stab trim trim_rin40
+BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40
 
-.PHONY: all tables sizes test sim signoff ci offset results clean crossings mismatch
+.PHONY: all tables sizes layout layout-png test sim signoff ci offset results clean crossings mismatch
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
-all: tables sizes
+all: tables sizes layout
+
+# the drawn core, its extraction by signoff, and the extraction with its fingers folded
+layout: build/extracted/core_folded.spice
+
+build/gds/core.gds: layout/core.py cells/in_stage.spice cells/isb.spice
+	$(PYTHON) layout/core.py --out $@
+
+build/extracted/core.spice: build/gds/core.gds cells/core.spice
+	signoff extract signoff/core.toml core
+
+build/extracted/core_folded.spice: build/extracted/core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< --out $@
+
+# layout picture for the datasheet
+layout-png: build/gds/core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
 tables: $(TABLES)
 
@@ -21,20 +37,22 @@ test: tables
 	$(PYTHON) -m pytest -q tests
 
 # every bench once at tt, on the schematic
-sim:
+sim: layout
 	@for bench in $(BENCHES); do signoff sim signoff/mitvga.toml $$bench --corner tt || exit 1; done
 
-signoff:
+signoff: layout
 	signoff run signoff/mitvga.toml
+	signoff run signoff/core.toml
 
 ci:
+	$(MAKE) layout
 	$(MAKE) test
 	$(MAKE) signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # test-path offset for the trim procedure, characterised at tt
-offset:
+offset: layout
 	$(PYTHON) trim/characterise.py
 
 clean:
@@ -45,10 +63,10 @@ results:
 	$(PYTHON) doc/results.py --label "$(RUN_LABEL)"
 
 # outside CI: each block's shortest bench at the crossings, and mismatch at the extreme corners
-crossings:
-	$(PYTHON) benches/crossings.py --out build/crossings
+crossings: layout
+	$(PYTHON) benches/crossings.py --out build/crossings --extracted build/extracted/core_folded.spice
 
-mismatch:
+mismatch: layout
 	@mkdir -p build/mismatch
 	@for corner in ss_hot ff_cold; do for bench in ac trim; do \
 	  signoff sim signoff/mitvga.toml $$bench --corner $$corner --samples 16 > build/mismatch/$$bench.$$corner.txt 2>&1; \

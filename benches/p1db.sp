@@ -53,11 +53,10 @@ let period = 1/403.5e6
 let dwell = 60*period
 let w0 = 2*pi*403.5e6
 let t_stop = 27*dwell
-save v(out) v(rfin) @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(rfin) @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
 tran 20p $&t_stop 0 50p
-linearize v(out) v(rfin) @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
+linearize v(out) v(rfin) @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
 let vo = v(out)
-let isb_sink = @m.xdut.xlna.xcore.xisb.xm6.msky130_fd_pr__nfet_01v8[id]
 let out_sink = @m.xdut.xlna.xout.xsn.msky130_fd_pr__nfet_01v8[id]
 let sw = sin(w0*time)
 let cw = cos(w0*time)
@@ -77,7 +76,6 @@ while k < 27
   let i_q = mean(vi[a,b]*cw[a,b]) - mean(vi[a,b])*mean(cw[a,b])
   let gain[k] = db(sqrt(o_i^2 + o_q^2)/sqrt(i_i^2 + i_q^2))
   if level[k] = -30
-    let isb_min = 1000*vecmin(isb_sink[a,b])
     let out_min = 1000*vecmin(out_sink[a,b])
   end
   let k = k + 1
@@ -102,7 +100,6 @@ end
 let gain_max = vecmax(gain) - small
 print level gain
 echo "small_signal_gain_db = $&small"
-echo "isb_sink_min_ma = $&isb_min"
 echo "out_sink_min_ma = $&out_min"
 echo "expansion_max_db = $&gain_max"
 if found = 1

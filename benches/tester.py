@@ -96,14 +96,17 @@ NORMAL = re.compile(rf"^normal (\d+) ({NUMBER})\s*$")
 def deck(header, netlist, root, shunt=None):
     """The tester deck; shunt (ohm) puts a resistor across rfin, as a die of lower Rin."""
     cells = os.path.join(root, "cells")
-    lines = [
-        "mitvga production trim on the simulated tester",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(cells, 'core.spice')}",
-        f".include {os.path.join(cells, 'mitvga.spice')}",
-        FIXTURE,
-    ]
+    lines = ["mitvga production trim on the simulated tester", f".include {header}", f".include {netlist}"]
+
+    # The core's own level is needed only when the netlist holds its two blocks, not the core.
+    try:
+        with open(netlist) as handle:
+            drawn_core = re.search(r"^\.subckt\s+core\s", handle.read(), re.IGNORECASE | re.MULTILINE)
+    except OSError as error:
+        raise TrimError(f"no netlist: {error}") from None
+    if not drawn_core:
+        lines.append(f".include {os.path.join(cells, 'core.spice')}")
+    lines += [f".include {os.path.join(cells, 'mitvga.spice')}", FIXTURE]
     if shunt is not None:
         lines.append(f"rdie rfin 0 {float(shunt)}")
     lines.append(CONTROL)

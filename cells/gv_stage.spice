@@ -54,18 +54,19 @@ XR8 vg8 g8 vss sky130_fd_pr__res_high_po_0p35 l=20
 * cascode gate decoupling
 XCcas vg8c vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* o2 load, 300 ohm in series with 0.92 pF
+* o2 load, 316 ohm in series with 0.87 pF
 * The gain is gm over the admittance at o2. The resistor and MIM are sized so
 * that their corners cancel when both move the same way, as in the locked
 * corners (res_high_po moves 14 % and this MIM 13 %). Alone, each still moves
 * the gain by about 0.4 dB, and res high with cap low by 0.7 dB. Scaling the
 * load's admittance moves the whole window: 10 % more (legs of l = 3.53 and
-* MIMs of 15.74 um) lowers the gain by 0.6 dB at every code.
-XRo1 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4
-XRo2 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4
-XRo3 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4
-XRo4 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4
-XCoa o2_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCob o2_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* MIMs of 15.74 um) lowers the gain by 0.6 dB at every code. The load is 5 % under
+* that of the schematic's centre, which puts the extracted core's window in the middle.
+XRo1 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4.27
+XRo2 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4.27
+XRo3 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4.27
+XRo4 o2 o2_rc vss sky130_fd_pr__res_high_po_1p41 l=4.27
+XCoa o2_rc vss sky130_fd_pr__cap_mim_m3_1 w=14.62 l=14.62
+XCob o2_rc vss sky130_fd_pr__cap_mim_m3_1 w=14.62 l=14.62
 
 .ends gv_stage

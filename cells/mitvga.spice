@@ -11,9 +11,8 @@ xout o2 out tout test_en ib_out vdd vss out_buf
 * estimated bond pad and ESD clamp at rfin
 cpad_rfin rfin vss 0.5p
 
-* estimated wiring between blocks
+* estimated wiring between blocks, none inside the drawn core
 cw_rfin rfin vss 60f
-cw_o1 o1 vss 15f
 cw_fb fb vss 10f
 cw_b1 b1 vss 40f
 cw_o2 o2 vss 30f
@@ -27,10 +26,10 @@ cw_ib_isb ib_isb vss 20f
 cw_ib_out ib_out vss 30f
 cw_ib_dac ib_dac vss 20f
 
-* Estimated p-well to deep n-well junctions of the three followers (24 x 18, 8 x 9 and
-* 50 x 18 um wells at 1.2 V reverse bias, tt). They stand in for the kit's pw2dn diode,
-* whose series resistance of a few pohm makes ngspice inject tens of uA into the node.
-cj_b1 b1 vdd 139f
+* Estimated p-well to deep n-well junctions of the two output followers (8 x 9 and 50 x 18 um
+* wells at 1.2 V reverse bias, tt). They stand in for the kit's pw2dn diode, whose series
+* resistance of a few pohm makes ngspice inject tens of uA into the node. M5's own junction
+* comes with the extracted core.
 cj_out out vdd 29f
 cj_tout tout vdd 300f
 .ends mitvga_open
