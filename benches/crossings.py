@@ -115,6 +115,9 @@ def main(argv=None):
     parser.add_argument("--extracted", help="extracted core netlist to use in place of in_stage and isb")
     parser.add_argument("--only", nargs="*", help="crossings to run (default: all)")
     args = parser.parse_args(argv)
+    args.out = os.path.abspath(args.out)
+    if args.extracted:
+        args.extracted = os.path.abspath(args.extracted)
     crossings = args.only or list(CROSSINGS)
     unknown = [c for c in crossings if c not in CROSSINGS]
     if unknown:

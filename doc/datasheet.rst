@@ -3,12 +3,13 @@ mitvga datasheet
 
 mitvga is an inductorless variable-gain LNA for the 401 to 406 MHz MedRadio band in SKY130. It
 takes a 50 ohm antenna at ``rfin`` and drives the on-chip mixer (0.5 pF parallel 5 kohm) at
-``out``. A 5-bit code sets the gain from about 13 to about 25 dB, and production test trims the
+``out``. A 5-bit code sets the gain from about 12 to about 24 dB, and production test trims the
 code to 20 dB through the test output ``tout``. Gain means V(out) over V(rfin) at 403.5 MHz.
 
-Every figure in this datasheet comes from the schematic, simulated in ngspice with the kit's
-models, junction areas and estimated wire loads. No figure comes from the model (not built
-yet) or from an extracted layout (not drawn yet).
+The input stage and the inter-stage buffer form the core, which is drawn (layout/core.py) and
+simulated from its extraction. The bias, DAC, gain stage and output buffer are simulated as
+schematics with estimated wire loads. Every figure below says which, and names the run that
+made it. No figure comes from a behavioural model, which is not built yet.
 
 Ports
 -----
@@ -16,65 +17,109 @@ Ports
 ========= ========= ===========================================================================
 Port      Direction Description
 ========= ========= ===========================================================================
-rfin      input     RF input, 50 ohm, DC blocked on chip by 36 pF
-out       output    to the mixer, 0.5 pF parallel 5 kohm to vss, DC level 0.58 to 0.73 V
+rfin      input     RF input, 50 ohm, DC blocked on chip by 72 pF
+out       output    to the mixer, 0.5 pF parallel 5 kohm to vss
 tout      output    test output into the tester's AC-coupled 50 ohm, driven only in test mode
 code[4:0] input     gain code, 1.8 V CMOS, 31 is the highest gain
 test_en   input     test mode, 1.8 V CMOS, active high
-iref      input     10 uA at 27 C, proportional to absolute temperature, sourced into the pin
+iref      input     reference current sourced into the pin, see below
 vdd, vss  supply    1.71 to 1.89 V
 ========= ========= ===========================================================================
 
-Operation
----------
+Operating conditions
+--------------------
 
-The input stage is a complementary common-source inverter (M3 with its diode share M3b over the
-cascoded M4) that shares 1.2 mA between its PMOS and NMOS halves. The M1 follower returns the
-inverter's output o1 to its input x, so the input resistance is about 1/(gm1 (1 + A)) with A
-near 5.4. That shunt feedback gives the 50 ohm match with no inductor. The inter-stage follower
-M5 sits in its own p-well, body on its source, and isolates o1 from the gain stage.
+==================== ==========================================================================
+Condition            Value
+==================== ==========================================================================
+Supply               1.71 to 1.89 V
+Temperature          -20 to 85 C
+iref                 10 uA at 27 C, of which 70 % is proportional to absolute temperature and
+                     30 % is constant: iref = 10 uA (0.7 T / 300.15 K + 0.3)
+Pad at rfin          bond pad and ESD clamp of 0.5 pF to vss, the load the IP was designed for
+Source               50 ohm
+Load at out          0.5 pF parallel 5 kohm
+==================== ==========================================================================
+
+A bandgap core gives both parts of iref, its PTAT current and a constant one from its output
+voltage over a resistor. The share matters. With iref fully PTAT the nfets' gm rises about
+14 % from -20 to 85 C while the pfets' stays flat, and the gain rises 1.1 dB over that range.
+With the 70/30 law the gain at a fixed code stays within 0.4 dB of its 27 C, 1.8 V value over
+temperature and supply at every corner and crossing that was run.
+
+Normal operation
+----------------
+
+The input stage is a complementary current-reuse inverter (M3 over the cascoded M4) at 1.6 mA.
+Its load is a diode share of M3 (M3b) beside a share of M4 (M4l), each about a seventh of the
+main device at the same current density, so its gain is a ratio of like devices and holds over
+temperature. The M1 follower, in weak inversion, returns the inverter's output o1 to its input
+x, so the input resistance is about 1/(gm1 (1 + A)) and the 50 ohm match needs no inductor.
+The follower M5, in its own p-well over deep n-well with its body on its source, carries o1 to
+the gain stage.
 
 The gain stage is a second current-reuse inverter whose current follows the code. The DAC
-sources (9 + code) units of 2.25 uA into a replica of M8 and its cascode, and M8 is four times
-that replica, so the stage runs from 81 uA at code 0 to 360 uA at code 31 at tt. In weak
-inversion its transconductance is proportional to that current, and its output node is mostly
-capacitive, so the gain goes as (9 + code) to a power near 0.95. No step can then exceed
-20 log10(10/9) = 0.92 dB. The output buffer is a body-tied follower, AC coupled from o2.
+sources (9 + code) units into a replica of M8 and its cascode, and M8 is four times that
+replica, so the stage runs from about 80 uA at code 0 to 360 uA at code 31. Near weak
+inversion its gm follows that current, and its output is loaded by 316 ohm in series with
+0.87 pF, whose resistor and MIM corners cancel. The gain goes as (9 + code) to a power near 0.9,
+and no step can exceed 20 log10(10/9) = 0.92 dB. An nfet in triode (Md) under M8, bypassed by
+36 pF, lets half of the current that a large swing rectifies reach the stage, so the gain stays
+flat with level instead of rising 1.6 dB before it compresses.
 
-Every current is a mirror of iref, so the block needs no start-up circuit. The bench supplies
-iref proportional to absolute temperature, which keeps the weak-inversion gains flat over
-temperature.
+The output buffer is a body-tied follower, AC coupled from o2. Every current is a mirror of
+iref, so the IP needs no start-up circuit. The bias settles within about 1.4 us of the supply
+ramp and within 0.4 us of a code step.
 
 Test mode and trim
 ------------------
 
-With ``test_en`` high a second follower, six times the normal one, drives ``tout`` at about
-4.3 mA more supply current, and the normal path stays connected to the mixer. The tester
-measures S21 and S11 at 403.5 MHz for every code. The trim procedure (trim/trim.py) turns each
-pair into the test-path gain V(tout)/V(rfin) = abs(S21/(1 + S11)), so a die whose input is not
-exactly 50 ohm still reads right. It subtracts one test-path offset, -4.65 dB, characterised at
-tt (trim/offset.toml, written by trim/characterise.py), and picks the code whose predicted
+With ``test_en`` high, a switch joins ``out`` to a test follower that drives ``tout`` at about
+12.7 mA more supply current (16.3 mA in all at tt), and the tester reads S21 and S11 at
+403.5 MHz for every code. The test follower takes its input after the normal follower, so the
+tester measures the normal path itself and the test path adds only the test follower's own
+gain into 50 ohm. The trim procedure (trim/trim.py) turns each reading into
+V(tout)/V(rfin) = abs(S21/(1 + S11)), so a die whose input is not exactly 50 ohm still reads
+right. It subtracts one test-path offset, characterised once at tt with the extracted core
+(trim/offset.toml, written by trim/characterise.py), and picks the code whose predicted
 normal-mode gain is nearest 20 dB. If 20 dB lies outside the measured span it reports the span
-and fails. The register block that holds the code is not built yet. The trim bench takes code 16
-as its reset code.
+and fails.
 
-For example, at tt the test path reads 8.4 to 20.3 dB over the codes, so the predicted normal
-gain runs from 13.0 to 24.9 dB. Code 12 predicts 20.06 dB and gives 20.07 dB in normal mode.
+A part is trimmed once, at 27 C and 1.8 V. The trim bench does the same: it runs the tester at
+that condition with the corner's process, passives and mismatch seed, then reads the chosen
+code in normal mode at the corner's own temperature and supply. The register block that will
+hold the code is not built yet, so the bench takes code 16 as its reset code.
 
 Results
 -------
 
 .. include:: results.rst
 
+The crossings of process, supply, temperature and the passives, and mismatch at ss_hot and
+ff_cold, are in crossings.rst.
+
 .. image:: gain_vs_code.png
 
 .. image:: compression.png
 
+Layout
+------
+
+.. image:: core_layout.png
+
+The core is 290 by 380 um. A field of 81 MIM units of 30 by 30 um (Cin, the inverter's gate
+couplings, M4l's and M5's couplings) takes the top three quarters. Under it sit, from left to
+right, the M2 sink and M1, M3 with M3b interdigitated, M4 with M4l and M4r in common-centroid
+rows with dummies and their cascodes in rows stacked A B B A, the bias resistors, and M5 in its
+deep n-well above the M6 sink. Magic's full DRC and the kit's KLayout deck find no error, netgen
+matches the schematic, and Magic extracts capacitance only.
+
 Limits of this release
 ----------------------
 
-The noise figure is 6.66 dB at ff_hot against the limit of 7 dB, and the range of the gain
-window is 11.65 dB there, 0.15 dB over the design's own margin of 11.5 dB. The p-well junctions
-of the followers are fixed capacitances (99, 29 and 80 fF), not the kit's diode, so they do not
-follow the cap corner. The Verilog-A model, the control logic and its flow, and the drawn and
-extracted core are not built, and the crossings outside the three corners have not been run.
+The noise figure is 6.5 dB at ff_hot and ss_hot on the extracted core, against the
+specification's 7 dB and its stretch aim of 5.5 dB, which is missed there. IP1dB is set by the
+input stage, which starts to compress near -30 dBm, and lies near -26 dBm. The p-well
+junctions of the two output followers are estimated capacitances, because the kit's pw2dn
+diode injects current in ngspice. The Verilog-A model, the control logic and its flow are not
+built, so no figure here comes from the model and the code is driven straight from the bench.
