@@ -283,9 +283,26 @@ def test_bench_fails_without_a_header(monkeypatch, tmp_path):
     assert "no model header" in str(stop.value.code)
 
 
-def test_tester_deck_has_the_die_shunt_only_when_asked():
-    plain = tester.deck("h.spice", "c.spice", ROOT)
-    shunted = tester.deck("h.spice", "c.spice", ROOT, shunt=200)
+def test_tester_deck_has_the_die_shunt_only_when_asked(tmp_path):
+    cells = tmp_path / "c.spice"
+    cells.write_text(".subckt in_stage rfin o1 fb ib_m2 ib_rep vdd vss\n.ends\n")
+    plain = tester.deck("h.spice", str(cells), ROOT)
+    shunted = tester.deck("h.spice", str(cells), ROOT, shunt=200)
     assert "rdie" not in plain
     assert "rdie rfin 0 200.0" in shunted
     assert "s21 = v(port2)/a1" in plain and "v1 + 50*i1" in plain
+
+
+def test_tester_deck_takes_the_core_level_only_for_a_schematic_core(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt in_stage rfin o1 fb ib_m2 ib_rep vdd vss\n.ends\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* core, extracted by Magic\n.subckt core rfin o1 fb b1 ib_m2 ib_rep ib_isb vdd vss\n.ends core\n")
+    core_level = os.path.join(ROOT, "cells", "core.spice")
+    assert core_level in tester.deck("h.spice", str(schematic), ROOT)
+    assert core_level not in tester.deck("h.spice", str(drawn), ROOT)
+
+
+def test_tester_deck_without_its_netlist_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="no netlist"):
+        tester.deck("h.spice", str(tmp_path / "missing.spice"), ROOT)
