@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. The table keeps
-each finding with its failing case, its severity, the fix, the run that covers it and its
-status after the first whole-circuit runs. Unless a row says otherwise, "sign-off run" means
-the sign-off run of 2026-12-23 (``signoff run signoff/mitvga.toml``) on the schematic, whose
-figures are in doc/results.rst. Nothing here has been run on an extracted layout yet.
+The plan was reviewed before any design work by reading and hand calculation, and the first
+whole circuit was reviewed again by running copies of its decks. Each table keeps the finding
+with its failing case, its severity, the fix, the run that covers it and its status. The
+statuses of the first two tables are those of the first whole circuit, from the sign-off run
+of 2026-12-23 on the schematic. The third table's statuses come from the sign-off run of
+2026-12-24 (``make ci``), which simulates the extracted core, and from the crossings and
+mismatch runs recorded in doc/crossings.rst.
 
 Findings of the plan's review
 -----------------------------
@@ -104,7 +106,66 @@ Later findings
 --------------
 
 These came out of the first block simulations and a second reading of the plan. Each changed
-the design. The second reading was done by reading alone, and each case was then run.
+the design. The second reading was done by reading alone, and each case was then run. They
+are lettered, because the review of the first whole circuit took the numbers 12 to 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - a
+     - At ss_cold the kit's pfet needs about 1.0 V of VSG, so o1 sits at 0.70 V and o2 at
+       0.75 to 0.83 V. DC-coupled followers then leave x, b1 and out at 0 to 0.16 V.
+     - blocks every row at ss_cold
+     - M1, M5 and the output followers are AC coupled and biased from their own diode legs
+       (doc/failures/follower-headroom.rst).
+     - ac and p1db benches at ss_cold
+     - Fixed.
+   * - b
+     - Two stacked replica diodes put M8 at VDS = VGS (0.7 V), leaving M8c 80 mV and the DAC
+       0.15 V at ss_cold. Range fell to 11.5 dB.
+     - blocks range, step_max at ss_cold
+     - Wide-swing replicas in the DAC and in the input stage (doc/failures/stacked-replicas.rst).
+     - ac and supply benches
+     - Fixed.
+   * - c
+     - A resistive inverter load in the input stage moved its gain by 3.6 dB over corners, and a
+       plain MIM load at o2 moved the gain stage by 1.3 to 1.8 dB.
+     - blocks the 2.5 dB spread
+     - A diode-connected share of M3 (M3b) loads o1, and o2 is loaded by 415 ohm in series with
+       1.04 pF, whose resistor and capacitor corners cancel.
+     - ac bench at every corner
+     - Fixed. The whole circuit spreads by 0.54 dB at code 31.
+   * - d
+     - Plain ngspice bins the kit's models by total width, the sign-off runs by finger width,
+       so ratios checked one way are 7 to 32 % off the other.
+     - blocks every mirror
+     - Every deck and script starts ngspice as the sign-off runs do (doc/failures/model-bins.rst).
+     - supply bench mirror ratios, tests/test_netlist_sizes.py
+     - Fixed.
+   * - e
+     - The trim bench divided by V(rfin), which a tester cannot see. A die of Rin = 40 ohm
+       (S11 -19 dB) reads 1 dB low from S21 alone and trims 1 dB high.
+     - risks trim on real parts
+     - The trim procedure takes only the tester's complex S21 and S11 at 403.5 MHz and uses
+       V(tout)/V(rfin) = S21/(1 + S11).
+     - bench trim_rin40 (200 ohm across rfin), every corner; tests/test_trim.py
+     - Fixed. The 40 ohm die trims to 19.96 to 20.07 dB. Trimmed from abs(S21) alone, the same
+       die would land at 20.63 to 21.09 dB.
+
+Review of the first whole circuit
+---------------------------------
+
+The review ran the landed schematic at the crossings, on a corner grid, with the source at
+290 K, with a trim made at 27 C and 1.8 V, and at the bias mirrors' operating points. Its
+findings added ss_hot (ss, 1.71 V, 85 C, res and cap high) and ff_cold (ff, 1.71 V, -20 C, res
+and cap low) to the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -117,48 +178,134 @@ the design. The second reading was done by reading alone, and each case was then
      - Covered by
      - Status
    * - 12
-     - At ss_cold the kit's pfet needs about 1.0 V of VSG, so o1 sits at 0.70 V and o2 at
-       0.75 to 0.83 V. DC-coupled followers then leave x, b1 and out at 0 to 0.16 V.
-     - blocks every row at ss_cold
-     - M1, M5 and the output followers are AC coupled and biased from their own diode legs
-       (doc/failures/follower-headroom.rst).
-     - ac and p1db benches at ss_cold
-     - Fixed.
+     - The noise bench's source sat at 317 K (``temp=16.85`` is not a noise temperature in
+       ngspice-45), so NF read 0.3 dB low. With the source at 290 K and 0.5 pF of pad at rfin,
+       ff_hot read 7.11 dB against the limit of 7.
+     - blocks nf_top
+     - The bench moves the source to 290 K with ``dtemp`` once it has read the circuit
+       temperature. A known-answer deck reads matched 3 and 6 dB pads. The top level carries
+       0.5 pF of pad and ESD at rfin. M1 runs short and in weak inversion at 0.16 mA, the M2
+       sink is a 16:1 mirror with 0.15 V of degeneration, the inverter runs at 1.6 mA, and M5
+       is wider (doc/failures/inverter-density.rst, isb-sink.rst).
+     - noise and noise_pad benches, every corner
+     - Fixed. NF is 5.1 to 6.48 dB on the extracted core, worst at ss_hot (6.50 dB at most is
+       the aim). The pads read 3.00 and 6.00 dB at every corner. The stretch of 5.5 dB is
+       missed at ff_hot and ss_hot.
    * - 13
-     - Two stacked replica diodes put M8 at VDS = VGS (0.7 V), leaving M8c 80 mV and the DAC
-       0.15 V at ss_cold. Range fell to 11.5 dB.
-     - blocks range, step_max at ss_cold
-     - Wide-swing replicas in the DAC and in the input stage (doc/failures/stacked-replicas.rst).
-     - ac and supply benches
-     - Fixed.
+     - The gain rose 1.1 dB from -20 to 85 C and 1.0 to 1.5 dB from low to high poly, so
+       gain_bottom read 14.20 dB at ss_hot.
+     - blocks gain_bottom
+     - Two causes, each cut where it arises. The nfets' gm rose 14 % over temperature at PTAT
+       current while the pfets' stayed flat, so iref is now 70 % PTAT and 30 % constant, a law
+       a bandgap core gives (datasheet). The input stage's gain was nfet over pfet gm, so its
+       load is now M3b beside an nfet share M4l, a ratio of like devices. The o2 load's resistor
+       and MIM are rebalanced so their corners cancel (doc/failures/o2-load-corners.rst).
+     - ac bench: gain, steps and drift_max_db at every corner; crossings run
+     - Fixed. gain_bottom is 12.00 to 12.52 dB and gain_top 23.60 to 24.25 dB at the five
+       corners, so 1.08 and 1.20 dB of margin against 13.6 and 22.4. The largest drift of a code
+       from 27 C, 1.8 V is 0.29 dB at the corners, 0.40 dB at the crossings and 0.34 dB over 16
+       seeds at ss_hot. A die with res high and cap low reads 0.6 dB above a nominal one at tt
+       (crossings run), a case that no locked corner holds.
    * - 14
-     - A resistive inverter load in the input stage moved its gain by 3.6 dB over corners, and a
-       plain MIM load at o2 moved the gain stage by 1.3 to 1.8 dB.
-     - blocks the 2.5 dB spread
-     - A diode-connected share of M3 (M3b) loads o1, and o2 is loaded by 415 ohm in series with
-       1.04 pF, whose resistor and capacitor corners cancel.
-     - ac bench at every corner
-     - Fixed. The whole circuit spreads by 0.54 dB at code 31.
+     - The trim bench trimmed at the corner it judged. Trimmed at 27 C and 1.8 V, one ss seed
+       read 18.99 dB at -20 C and 1.71 V.
+     - blocks trim
+     - The trim bench runs the tester and the procedure at 27 C and 1.8 V with the corner's
+       process, passives and seed, and reads the chosen code at the corner's own temperature
+       and supply. The offset is characterised once at tt on the extracted core.
+     - trim bench, every corner and 16 seeds at tt; mismatch run at ss_hot and ff_cold
+     - Fixed. 19.62 to 20.01 dB at the five corners, 19.89 to 20.21 dB over the seeds at tt,
+       19.51 to 20.13 dB over the seeds at ss_hot and ff_cold, 19.68 to 20.21 dB at the
+       crossings.
    * - 15
-     - Plain ngspice bins the kit's models by total width, the sign-off runs by finger width,
-       so ratios checked one way are 7 to 32 % off the other.
-     - blocks every mirror
-     - Every deck and script starts ngspice as the sign-off runs do (doc/failures/model-bins.rst).
-     - supply bench mirror ratios, tests/test_netlist_sizes.py
-     - Fixed.
+     - The test follower drove 50 ohm with gm R near 2, so the offset moved 0.54 dB at ss,
+       85 C, res high and cap low.
+     - risks trim
+     - The test follower now takes its input from out, after the normal follower, through a
+       100 ohm switch and 8 pF, and runs at gm R near 5. The tester then reads the normal path
+       itself (doc/failures/test-path-offset.rst).
+     - trim bench prints the offset at the tester and at the corner's own condition
+     - Fixed. The offset is -2.76 dB at tt. The largest error is 0.17 dB, at ss_hot with res
+       high and cap low at its own condition, and under 0.11 dB over 16 seeds at ss_hot and
+       ff_cold.
    * - 16
-     - The trim bench divided by V(rfin), which a tester cannot see. A die of Rin = 40 ohm
-       (S11 -19 dB) reads 1 dB low from S21 alone and trims 1 dB high.
-     - risks trim on real parts
-     - The trim procedure takes only the tester's complex S21 and S11 at 403.5 MHz and uses
-       V(tout)/V(rfin) = S21/(1 + S11).
-     - bench trim_rin40 (200 ohm across rfin), every corner; tests/test_trim.py
-     - Fixed. The 40 ohm die trims to 19.96 to 20.07 dB. Trimmed from abs(S21) alone, the same
-       die would land at 20.63 to 21.09 dB.
+     - At ss_hot the bias block's pfet cascodes kept 0.10 V on ib_m2 and ib_isb (12.5 and
+       10.5 % low) and out_buf's XP2 delivered 24 % low.
+     - margin
+     - The core's level-shift legs are shorter, so its bias pins sit under vdd - 0.5 V. The
+       bias block's pfets are wide enough to hold 1 % up to vdd - 0.3 V. out_buf's gate bias
+       hangs from vdd on a resistor and a sunk current, with no pfet in its path
+       (doc/failures/bias-pfet-compliance.rst, out-buf-gate-bias.rst).
+     - supply bench prints every delivered current over its ratio, a row each at every corner
+     - Fixed. Every ratio lies within 0.975 to 1.031 at the five corners and 0.975 to 1.037 at
+       the crossings. The core's own mirrors are read on the schematic only, because the
+       extraction renumbers their devices.
+   * - 17
+     - The gain rose 1.6 dB at -24 dBm before it compressed, because M8's gate DC was held
+       while its average current followed the swing.
+     - quality
+     - Md, an nfet of M8's size in triode under M8 and bypassed by 36 pF, lets half of the
+       rectified current reach the stage, which keeps the gain flat with level. A held current
+       made it compress instead (doc/failures/gain-stage-expansion.rst,
+       held-stage-current.rst). The p1db bench prints the gain as V(out) over V(rfin) and
+       expansion_max_db.
+     - p1db bench, every corner
+     - Fixed. The expansion is under 0.05 dB at every corner, and under 0.03 dB with a dwell of
+       400 cycles (a scratch copy of the deck). IP1dB is -26.8 to -24.3 dBm, now set by the
+       input stage (finding g).
+   * - 18
+     - A shunt at rfin cancels in S21/(1 + S11) and in V(out)/V(rfin), so trim_rin40 always
+       reads as trim.
+     - quality
+     - Kept as the test of the S11 correction, and its description says so. The same part
+       trimmed from abs(S21) alone lands 0.7 to 1.2 dB lower.
+     - trim_rin40 bench
+     - Held, as the test of the correction only.
+
+Findings of the second round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - f
+     - Magic's netlist of the core holds 1,475 transistor fingers, and one ac bench took
+       3 min 43 s on it against 4 s on the schematic.
+     - blocks CI time
+     - layout/merge_fingers.py folds parallel fingers into one instance each and keeps every
+       capacitance. It reads 0.04 dB lower gain and 0.04 dB higher NF than the unfolded
+       netlist at tt (doc/failures/extracted-fingers.rst). signoff/core.toml keeps its row on
+       the unfolded netlist.
+     - tests/test_merge_fingers.py; the whole sign-off run in CI
+     - Fixed. The whole sign-off run takes about 5 minutes on 8 cores.
+   * - g
+     - With the expansion gone, the input stage sets the compression: rfin to o1 falls 0.3 dB
+       by -31 dBm and 1 dB near -25 dBm.
+     - margin
+     - None yet. IP1dB keeps 3.2 dB over the limit at its worst corner.
+     - p1db bench
+     - Open as a margin, not a miss.
+   * - h
+     - The drawn core adds 0.52 pF of MIM bottom plate at rfin and 0.45 pF at x, which costs
+       1.1 dB of gain, 4.6 to 5.9 dB of S11 and 0.4 to 0.45 dB of NF against the schematic.
+     - margin
+     - The gain stage's o2 load is 5 % lighter than the schematic's centre, which puts the
+       window back in the middle. S11 and NF keep their margins.
+     - ac and noise benches on the extracted core
+     - Held. S11 is -12.1 dB at ff_hot, NF 6.48 dB at ss_hot.
 
 What was not run
 ----------------
 
-No layout, extraction or LVS exists yet, so no row is judged on the extracted core. The
-crossings (ss hot, ff cold at 1.71 V, sf, fs, and passives against transistors) have not been
-run. Mismatch was run at tt only, with 16 fixed seeds, for the step and trim rows.
+The Verilog-A model, the control logic and its flow are not built, so no row judges them.
+Mismatch is run in CI at tt only. At ss_hot and ff_cold it was run once, outside CI, for the
+ac and trim benches. The core's own mirror ratios (M4 to M4r and M4l, M2 and M6 to their
+diodes) are read on the schematic only. The expansion with a long dwell was read from a
+scratch copy of the p1db deck and not from a committed bench.
