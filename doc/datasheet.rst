@@ -68,14 +68,15 @@ and no step can exceed 20 log10(10/9) = 0.92 dB. An nfet in triode (Md) under M8
 flat with level instead of rising 1.6 dB before it compresses.
 
 The output buffer is a body-tied follower, AC coupled from o2. Every current is a mirror of
-iref, so the IP needs no start-up circuit. The bias settles within about 1.4 us of the supply
-ramp and within 0.4 us of a code step.
+iref, so the IP needs no start-up circuit. The chain bench in the results below ramps the
+supply, and reads the gain settled to 0.1 dB within 0.4 us of a code step from 0 to 31.
 
 Test mode and trim
 ------------------
 
-With ``test_en`` high, a switch joins ``out`` to a test follower that drives ``tout`` at about
-12.7 mA more supply current (16.3 mA in all at tt), and the tester reads S21 and S11 at
+With ``test_en`` high, a switch joins ``out`` to a test follower that drives ``tout``. Its sink
+takes 12.7 mA at tt (supply bench of the sign-off run of 2026-12-24), which the tester's supply
+must provide. The tester reads S21 and S11 at
 403.5 MHz for every code. The test follower takes its input after the normal follower, so the
 tester measures the normal path itself and the test path adds only the test follower's own
 gain into 50 ohm. The trim procedure (trim/trim.py) turns each reading into
@@ -117,9 +118,9 @@ matches the schematic, and Magic extracts capacitance only.
 Limits of this release
 ----------------------
 
-The noise figure is 6.5 dB at ff_hot and ss_hot on the extracted core, against the
+The noise figure is 6.46 dB at ff_hot and 6.48 dB at ss_hot on the extracted core, against the
 specification's 7 dB and its stretch aim of 5.5 dB, which is missed there. IP1dB is set by the
-input stage, which starts to compress near -30 dBm, and lies near -26 dBm. The p-well
+input stage, which starts to compress near -30 dBm, and lies at -24.3 to -26.8 dBm. The p-well
 junctions of the two output followers are estimated capacitances, because the kit's pw2dn
 diode injects current in ngspice. The Verilog-A model, the control logic and its flow are not
 built, so no figure here comes from the model and the code is driven straight from the bench.

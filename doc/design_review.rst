@@ -250,15 +250,15 @@ and cap low) to the locked corners.
        held-stage-current.rst). The p1db bench prints the gain as V(out) over V(rfin) and
        expansion_max_db.
      - p1db bench, every corner
-     - Fixed. The expansion is under 0.05 dB at every corner, and under 0.03 dB with a dwell of
-       400 cycles (a scratch copy of the deck). IP1dB is -26.8 to -24.3 dBm, now set by the
+     - Fixed. The expansion is under 0.03 dB at every corner, also with a dwell of 400 cycles
+       (a scratch copy of the deck, schematic core). IP1dB is -26.8 to -24.3 dBm, now set by the
        input stage (finding g).
    * - 18
      - A shunt at rfin cancels in S21/(1 + S11) and in V(out)/V(rfin), so trim_rin40 always
        reads as trim.
      - quality
      - Kept as the test of the S11 correction, and its description says so. The same part
-       trimmed from abs(S21) alone lands 0.7 to 1.2 dB lower.
+       trimmed from abs(S21) alone lands up to 0.68 dB higher (ss_cold).
      - trim_rin40 bench
      - Held, as the test of the correction only.
 

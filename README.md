@@ -8,48 +8,57 @@ parallel 5 kohm) at `out`, and sets its gain from a 5-bit code. Production test 
 
 ```
           in_stage                      isb               gv_stage                   out_buf
-rfin -Cin-+- x -Cp,Cn-> M3,M3b/M4c/M4 -> o1 -C5-> M5 -> b1 -Cg-> M7/M8c/M8 -> o2 -C-+-> follower ------> out
-          |  ^                           |                           ^              +-> test follower -> tout
-          |  +------ M1 <-Cf-- fb <------+ (fb tied to o1)           |                  (test_en)
+rfin -Cin-+- x -Cp,Cn-> M3,M3b/M4l/M4 -> o1 -C5-> M5 -> b1 -Cg-> M7/M8c/M8/Md -> o2 -C-> follower --+--> out
+          |  ^                            |                          ^                          |
+          |  +------ M1 <-Cf-- fb <-------+ (fb tied to o1)          |       test_en -> switch -+-> test follower -> tout
           +- M2 sink                                                 |
 iref -> bias -> in_stage, isb, out_buf, dac        code[4:0] -> dac -+ (9 + code units into the M8 replica)
 ```
 
 The input stage is a complementary common-source current-reuse inverter whose input match comes
 from an active shunt feedback: the M1 follower returns o1 to the input node, so Rin is about
-1/(gm1 (1 + A)) with no inductor. The input stage and the inter-stage buffer form the core.
+1/(gm1 (1 + A)) with no inductor. The input stage and the inter-stage buffer form the core,
+which is drawn by layout/core.py (110,258 um2, 290 by 380 um) and simulated from its extraction.
+
+iref must be 10 uA at 27 C, 70 % proportional to absolute temperature and 30 % constant, and
+rfin expects a pad and ESD load of 0.5 pF. The datasheet gives the operating conditions.
 
 ## Results
 
-Every figure is from the schematic (no layout is extracted yet) and was made by the sign-off run
-of 2026-12-23 (`signoff run signoff/mitvga.toml` on these cells). The full tables, stage gains,
-noise shares and mismatch spreads are in [doc/results.rst](doc/results.rst).
+Every figure is from the extracted core, with the bias, DAC, gain stage and output buffer as
+schematics, and was made by the sign-off run of 2026-12-24 (`make ci` on a clean clone). The
+full tables, stage gains, noise shares and mismatch spreads are in
+[doc/results.rst](doc/results.rst), and the crossings in [doc/crossings.rst](doc/crossings.rst).
 
-| Figure | tt | ss_cold | ff_hot | Specification |
-|---|---|---|---|---|
-| Gain at 403.5 MHz, code 31 (dB) | 24.89 | 24.90 | 24.36 | at least 22 |
-| Gain, code 0 (dB) | 13.08 | 12.98 | 12.72 | at most 14 |
-| Steps between codes (dB) | 0.18 to 0.91 | 0.18 to 0.92 | 0.18 to 0.89 | 0.05 to 1.0 |
-| S11, 401 to 406 MHz, worst code (dB) | -26.2 | -34.3 | -21.0 | at most -9 |
-| Noise figure, code 31 (dB) | 5.92 | 5.38 | 6.66 | at most 7 |
-| Input P1dB, code 31 (dBm) | -18.5 | -19.1 | -18.3 | at least -30 |
-| Gain after trim (dB) | 20.07 | 20.04 | 19.96 | 20 +/- 1 |
-| Gain after trim, 16 mismatch seeds at tt (dB) | 19.78 to 20.25 | | | 20 +/- 1 |
-| Supply current, code 31 (mA) | 3.58 | | | at most 4.0 at tt |
-| Whole-circuit gain from the supply ramp (dB) | 24.84 | 24.86 | 24.30 | at least 22 |
-| Input-loop phase margin, input open (deg) | 57.6 | 54.6 | 62.7 | at least 45 |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|---|---|
+| Gain at 403.5 MHz, code 31 (dB) | 24.04 | 24.25 | 23.60 | 24.10 | 23.70 | at least 22 |
+| Gain, code 0 (dB) | 12.35 | 12.52 | 12.00 | 12.25 | 12.25 | at most 14 |
+| Steps between codes (dB) | 0.18 to 0.89 | 0.18 to 0.89 | 0.18 to 0.88 | 0.18 to 0.90 | 0.18 to 0.87 | 0.05 to 1.0 |
+| Largest drift of a code from 27 C, 1.8 V (dB) | 0 | 0.07 | 0.21 | 0.29 | 0.05 | |
+| S11, 401 to 406 MHz, worst code (dB) | -14.3 | -15.7 | -12.1 | -15.2 | -12.9 | at most -9 |
+| Noise figure, code 31, source at 290 K (dB) | 5.74 | 5.12 | 6.46 | 6.48 | 5.15 | at most 7 |
+| Input P1dB, code 31 (dBm) | -25.7 | -26.7 | -24.3 | -24.6 | -26.8 | at least -30 |
+| Gain expansion before compression (dB) | 0.01 | 0.03 | 0.00 | 0.02 | 0.00 | |
+| Gain after trim at 27 C, 1.8 V, read at the corner (dB) | 19.95 | 19.80 | 19.87 | 19.62 | 20.01 | 20 +/- 1 |
+| Gain after trim, 16 mismatch seeds at tt (dB) | 19.89 to 20.21 | | | | | 20 +/- 1 |
+| Supply current, code 31 (mA) | 3.74 | | | | | at most 4.0 at tt |
+| Whole-circuit gain from the supply ramp (dB) | 24.00 | 24.24 | 23.55 | 24.08 | 23.65 | at least 22 |
+| Input-loop phase margin, input open (deg) | 80.9 | 77.1 | 86.9 | 77.4 | 85.8 | at least 45 |
 
-The stretch rows give S11 at most -12 dB (met at every corner) and noise figure at most 5.5 dB
-(missed at tt and ff_hot). The Verilog-A model, the control logic and the drawn core are not
-built yet; `signoff/pending` lists them.
+The stretch rows give S11 at most -12 dB (met, -12.1 dB at ff_hot) and noise figure at most
+5.5 dB (missed at tt, ff_hot and ss_hot). The core alone (signoff/core.toml) passes Magic's full
+DRC and the kit's KLayout deck with no error, matches its schematic in netgen, and keeps S11
+at -12.2 dB or better behind the pad on Magic's own netlist. The Verilog-A model and the
+control logic are not built yet; `signoff/pending` lists them.
 
 ## Running it
 
-The project needs ngspice, Python 3.11 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed
+The project needs ngspice, Magic, netgen and KLayout, Python 3.11 with pytest and gdstk, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Simulate the IP at tt and print its results (every bench once, on the schematic):
+Simulate the IP at tt and print its results (every bench once, on the extracted core):
 
     make sim
 
@@ -57,17 +66,21 @@ Run the tests as CI does (tests, then the whole sign-off run, then the open item
 
     make ci
 
-`.ci/run` installs what these use and then runs `make ci`. A whole sign-off run took 2 minutes on
-8 cores here. `make results` renews doc/results.rst and the plots from the last sign-off run.
+`.ci/run` installs what these use and then runs `make ci`, which draws and extracts the core,
+runs the tests and signs off both configurations. It took 5 min 31 s on 8 cores here.
+`make results` renews doc/results.rst and the plots from the last sign-off run (it needs
+matplotlib), `make layout-png` the picture of the core, `make crossings` and `make mismatch`
+the runs outside CI, and `make offset` the test-path offset after a change to the circuit.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file (bias, in_stage, isb, core, gv_stage, dac, out_buf) and the top level mitvga.spice |
+| layout/ | the gdstk script that draws the core, its picture script, and the folding of its extracted fingers |
 | benches/ | the ngspice decks, the simulated production tester and the trim bench |
 | sizing/ | the table sweep (`make tables`), the sizing script and the devices' design points |
 | trim/ | the production trim procedure and the characterisation of its test-path offset |
-| signoff/ | the sign-off configuration, the copied locked limits and the pending list |
-| tests/ | the pytest suite, with the project's own cases in tests/cases/ |
+| signoff/ | the sign-off configurations (the whole IP and the drawn core), the copied locked limits and the pending list |
+| tests/ | the pytest suite, with the project's own cases in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, the failure notes and the results |
