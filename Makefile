@@ -36,7 +36,7 @@ sizes: tables
 test: tables
 	$(PYTHON) -m pytest -q tests
 
-# every bench once at tt, on the schematic
+# every bench once at tt, on the extracted core
 sim: layout
 	@for bench in $(BENCHES); do signoff sim signoff/mitvga.toml $$bench --corner tt || exit 1; done
 

@@ -40,7 +40,7 @@ def merge(text):
         raise MergeError("no .subckt in the extracted netlist")
     if not any(line.lower().startswith(".ends") for line in lines):
         raise MergeError("the extracted netlist has no .ends")
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     fingers = dummies = 0
     for line in lines:
         if line.startswith("+"):
@@ -59,7 +59,6 @@ def merge(text):
                 groups[key] = {"drain": drain, "source": source, "gate": gate, "body": body,
                                "model": model, "l": values["l"], "w": 0.0, "nf": 0,
                                "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-                order.append(key)
                 kept.append(("mos", key))
             group = groups[key]
             flipped = drain != group["drain"]
@@ -79,7 +78,7 @@ def merge(text):
             out.append(item)
             if item.startswith("* ") and "extracted by Magic" in item:
                 out.append(f"* fingers folded by layout/merge_fingers.py: {fingers} fingers, "
-                           f"{dummies} shorted dummies dropped, {len(order)} devices")
+                           f"{dummies} shorted dummies dropped, {len(groups)} devices")
             continue
         g = groups[item]
         count += 1
