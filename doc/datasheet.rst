@@ -42,10 +42,12 @@ Load at out          0.5 pF parallel 5 kohm
 ==================== ==========================================================================
 
 A bandgap core gives both parts of iref, its PTAT current and a constant one from its output
-voltage over a resistor. The share matters. With iref fully PTAT the nfets' gm rises about
-14 % from -20 to 85 C while the pfets' stays flat, and the gain rises 1.1 dB over that range.
-With the 70/30 law the gain at a fixed code stays within 0.4 dB of its 27 C, 1.8 V value over
-temperature and supply at every corner and crossing that was run.
+voltage over a resistor. The share matters. With iref fully PTAT the first whole circuit's
+nfets gained about 14 % of gm from -20 to 85 C while its pfets stayed flat, and its gain rose
+1.1 dB over that range (schematic operating points at tt, before this release). With the 70/30
+law the gain of this release at a fixed code stays within 0.29 dB of its 27 C, 1.8 V value at
+the five corners (sign-off run of 2026-12-24) and within 0.40 dB at the crossings (crossings
+run of 2026-12-24), both on the extracted core.
 
 Normal operation
 ----------------
