@@ -4,7 +4,7 @@ KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
 BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40
 
-.PHONY: all tables sizes layout layout-png test sim signoff ci offset results clean crossings mismatch
+.PHONY: all tables sizes layout cosim layout-png test sim signoff ci offset results clean crossings mismatch
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
 all: tables sizes layout
@@ -20,6 +20,13 @@ build/extracted/core.spice: build/gds/core.gds cells/core.spice
 
 build/extracted/core_folded.spice: build/extracted/core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< --out $@
+
+# the register block compiled for the chain bench's d_cosim instance
+cosim: build/cosim/ctrl_cosim
+
+build/cosim/ctrl_cosim: benches/ctrl_cosim.sv rtl/mitvga_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ctrl_cosim -o $@ $^
 
 # layout picture for the datasheet
 layout-png: build/gds/core.gds
@@ -37,10 +44,10 @@ test: tables
 	$(PYTHON) -m pytest -q tests
 
 # every bench once at tt, on the extracted core
-sim: layout
+sim: layout cosim
 	@for bench in $(BENCHES); do signoff sim signoff/mitvga.toml $$bench --corner tt || exit 1; done
 
-signoff: layout
+signoff: layout cosim
 	signoff run signoff/mitvga.toml
 	signoff run signoff/core.toml
 
@@ -59,8 +66,10 @@ clean:
 	rm -rf build
 
 # datasheet tables and plots from the last sign-off run
+MISMATCH_LABEL ?= make mismatch of $(shell date -r build/mismatch +%F 2>/dev/null)
 results:
-	$(PYTHON) doc/results.py --label "$(RUN_LABEL)"
+	$(PYTHON) doc/results.py --label "$(RUN_LABEL)" \
+	  $(if $(wildcard build/mismatch/trim.*),--mismatch build/mismatch --mismatch-label "$(MISMATCH_LABEL)")
 
 # outside CI: each block's shortest bench at the crossings, and mismatch at the extreme corners
 crossings: layout
@@ -68,7 +77,11 @@ crossings: layout
 
 mismatch: layout
 	@mkdir -p build/mismatch
-	@for corner in ss_hot ff_cold; do for bench in ac trim; do \
+	@for corner in ss_cold ff_hot ss_hot ff_cold; do for bench in ac trim; do \
 	  signoff sim signoff/mitvga.toml $$bench --corner $$corner --samples 16 > build/mismatch/$$bench.$$corner.txt 2>&1; \
 	  status=$$?; cat build/mismatch/$$bench.$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
+	  rm -rf build/mismatch/$$bench.$$corner; mkdir -p build/mismatch/$$bench.$$corner; \
+	  for run in build/signoff/mitvga.sim.$$bench/spec/$$bench/$${corner}_sample_*; do \
+	    cat $$run/run.log $$run/command.log > build/mismatch/$$bench.$$corner/sample_$${run##*_}.log 2>/dev/null; \
+	  done; \
 	done; done

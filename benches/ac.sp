@@ -98,6 +98,23 @@ echo "centre_db = $&centre"
 echo "range_db = $&span"
 
 * drift of every code from the tester's 27 C and 1.8 V, same process, passives and seed
+* code 31 from 10 MHz to 2 GHz, for the datasheet's plots
+alterparam code = 31
+reset
+ac dec 10 10e6 2e9
+let band_gain = db(v(out)/v(rfin))
+let band_s11 = db(2*v(rfin)/v(src) - 1)
+let band_points = length(frequency)
+let k = 0
+while k < band_points
+  let f = real(frequency[k])
+  let g = band_gain[k]
+  let s = band_s11[k]
+  echo "band $&f $&g $&s"
+  let k = k + 1
+end
+destroy all
+
 let drift = vector(32)
 let code_now = 0
 while code_now < 32

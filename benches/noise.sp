@@ -58,5 +58,20 @@ echo "share_m8 = $&share_m8"
 echo "share_out_follower = $&share_follower"
 echo "share_out_sink = $&share_sink"
 print all > noise_contributions.txt
+
+* code 31 from 100 MHz to 2 GHz, for the datasheet's plots
+* Without a summary ngspice keeps no device's share, so F is the input-referred noise over the
+* 50 ohm source's own at 290 K.
+noise v(out) vsrc dec 10 100e6 2e9
+setplot noise2
+let band_nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let band_points = length(frequency)
+let k = 0
+while k < band_points
+  let f = frequency[k]
+  let nf_k = band_nf[k]
+  echo "band $&f $&nf_k"
+  let k = k + 1
+end
 .endc
 .end

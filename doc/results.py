@@ -13,6 +13,7 @@ import sys
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 CODE_GAIN = re.compile(r"^code (\d+) gain ([-+\d.eE]+)\s*$")
+BAND = re.compile(r"^band ([-+\d.eE]+)((?: [-+\d.eE]+)+)\s*$")
 
 ROWS = [
     ("Gain, code 31", "ac", "gain_top_db", "dB", "at least 22"),
@@ -88,6 +89,20 @@ def code_gains(text):
     return [gains[k] for k in range(32)]
 
 
+def band(text, columns):
+    """The frequency sweep at code 31: frequency and `columns` values a line."""
+    points = []
+    for match in map(BAND.match, text.splitlines()):
+        if match:
+            values = [float(v) for v in match[2].split()]
+            if len(values) != columns:
+                raise ResultError(f"a band line holds {len(values)} values, expected {columns}")
+            points.append((float(match[1]), *values))
+    if len(points) < 10:
+        raise ResultError(f"the sweep holds {len(points)} frequencies, expected at least 10")
+    return points
+
+
 def compression(text):
     """The p1db bench's table of available input power against gain, V(out) over V(rfin)."""
     points = [(float(m[1]), float(m[2])) for m in
@@ -108,11 +123,36 @@ def collect(run):
             data[(bench, corner)] = figures(log_of(run, bench, corner))
     gains = {corner: code_gains(log_of(run, "ac", corner)) for corner in CORNERS}
     data["compression"] = {corner: compression(log_of(run, "p1db", corner)) for corner in CORNERS}
+    data["band_ac"] = {corner: band(log_of(run, "ac", corner), 2) for corner in CORNERS}
+    data["band_noise"] = {corner: band(log_of(run, "noise", corner), 1) for corner in CORNERS}
+    data["trim"] = {corner: figures(log_of(run, "trim", corner))["trimmed_gain_db"] for corner in CORNERS}
     samples = {}
     for bench in ("ac", "trim"):
         for folder in sorted(glob.glob(os.path.join(run, "spec", bench, "tt_sample_*"))):
             samples.setdefault(bench, []).append(figures(log_of(run, bench, os.path.basename(folder))))
     return data, gains, samples
+
+
+def trim_seeds(folder):
+    """Trimmed gain of each seed that `make mismatch` kept, by corner."""
+    seeds = {}
+    for corner in CORNERS[1:]:
+        logs = sorted(glob.glob(os.path.join(folder, f"trim.{corner}", "sample_*.log")))
+        if not logs:
+            continue
+        if len(logs) != 16:
+            raise ResultError(f"{folder}: {len(logs)} trim seeds at {corner}, expected 16")
+        values = []
+        for path in logs:
+            with open(path, errors="replace") as handle:
+                found = figures(handle.read()).get("trimmed_gain_db")
+            if found is None:
+                raise ResultError(f"{path} holds no trimmed_gain_db")
+            values.append(found)
+        seeds[corner] = values
+    if not seeds:
+        raise ResultError(f"{folder} holds no trim seeds")
+    return seeds
 
 
 def value(data, bench, corner, name):
@@ -191,7 +231,7 @@ def write_rst(path, label, data, samples):
         handle.write("\n".join(text))
 
 
-def plot(folder, label, gains, data):
+def plot(folder, label, gains, data, samples, mismatch=None, mismatch_label=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -218,6 +258,47 @@ def plot(folder, label, gains, data):
     for corner in CORNERS:
         levels, gain = zip(*data["compression"][corner])
         compression[corner] = (levels, [g - gain[0] for g in gain])
+    figure, axes = plt.subplots(2, 1, figsize=(5.0, 5.0), dpi=100, sharex=True)
+    for corner in CORNERS:
+        frequency, _, s11 = zip(*data["band_ac"][corner])
+        axes[0].semilogx([f / 1e6 for f in frequency], s11, label=corner)
+        frequency, nf = zip(*data["band_noise"][corner])
+        axes[1].semilogx([f / 1e6 for f in frequency], nf, label=corner)
+    axes[0].axhline(-9, color="grey", linestyle=":", linewidth=0.8)
+    axes[1].axhline(7, color="grey", linestyle=":", linewidth=0.8)
+    for axis, ylabel in zip(axes, ("S11, code 31 (dB)", "noise figure, code 31 (dB)")):
+        axis.axvspan(401, 406, color="grey", alpha=0.3)
+        axis.set_ylabel(ylabel)
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_xlim(10, 2000)
+    axes[1].set_ylim(0, 15)
+    axes[1].set_xlabel("frequency (MHz)")
+    axes[0].legend(fontsize=8)
+    axes[0].set_title("mitvga input match and noise figure, extracted core", fontsize=9)
+    figure.text(0.01, 0.01, label, fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "match_and_noise.png"))
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axis.plot(range(len(CORNERS)), [data["trim"][c] for c in CORNERS], "o", label="nominal")
+    seeds = [s["trimmed_gain_db"] for s in samples.get("trim", [])]
+    axis.plot([0] * len(seeds), seeds, "x", color="tab:orange", label=f"{len(seeds)} mismatch seeds")
+    for corner, values in (mismatch or {}).items():
+        axis.plot([CORNERS.index(corner)] * len(values), values, "x", color="tab:orange")
+    for at in (19, 21):
+        axis.axhline(at, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylim(18.5, 21.5)
+    axis.set_ylabel("gain after trim (dB)")
+    axis.set_title("trimmed at 27 C, 1.8 V and read at each corner, extracted core", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, label + (mismatch_label or ""), fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "trim.png"))
+    plt.close(figure)
+
     draw("compression.png", compression, "available input power (dBm)", "gain change, code 31 (dB)",
          "mitvga compression at 403.5 MHz, extracted core", [("axhline", -1), ("axvline", -30)])
 
@@ -227,13 +308,17 @@ def main():
     parser.add_argument("--run", default="build/signoff/mitvga")
     parser.add_argument("--label", required=True, help="name of the run, printed with every figure")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--mismatch", help="folder that `make mismatch` filled, for the trim plot's other corners")
+    parser.add_argument("--mismatch-label", default="", help="name of that run")
     args = parser.parse_args()
     try:
         data, gains, samples = collect(args.run)
         write_rst(os.path.join(args.out, "results.rst"), args.label, data, samples)
+        mismatch = trim_seeds(args.mismatch) if args.mismatch else None
     except ResultError as error:
         sys.exit(f"results: {error}")
-    plot(args.out, args.label, gains, data)
+    label = f"; other corners' seeds: {args.mismatch_label}" if mismatch else None
+    plot(args.out, args.label, gains, data, samples, mismatch, label)
 
 
 if __name__ == "__main__":
