@@ -4,7 +4,7 @@ KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
 BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40
 
-.PHONY: all tables sizes layout layout-png test sim signoff ci offset results clean crossings mismatch
+.PHONY: all tables sizes layout layout-png test sim signoff ci offset results clean crossings mismatch logic flow flow-png
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
 all: tables sizes layout
@@ -35,6 +35,17 @@ sizes: tables
 
 test: tables
 	$(PYTHON) -m pytest -q tests
+
+# control logic: the Icarus testbench with its reset test, and the OpenROAD flow
+logic:
+	$(PYTHON) benches/logic/run_logic.py --out build/logic
+
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
+
+# routed picture for the docs
+flow-png:
+	$(PYTHON) flow/run_flow.py --out build/flow --png doc/ctrl_routed.png
 
 # every bench once at tt, on the extracted core
 sim: layout

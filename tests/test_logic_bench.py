@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
 
-import run  # noqa: E402
+import run_logic  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "logic")
 
@@ -18,7 +18,7 @@ def read_case(name):
 
 
 def test_counts_are_read():
-    assert run.summary(read_case("good.log")) == {"transactions": 4000, "failures": 3, "reset_unknown_outputs": 1}
+    assert run_logic.summary(read_case("good.log")) == {"transactions": 4000, "failures": 3, "reset_unknown_outputs": 1}
 
 
 @pytest.mark.parametrize("case, message", [
@@ -29,13 +29,13 @@ def test_counts_are_read():
     ("vvp_error.log", "simulator error"),
 ])
 def test_bad_log_fails(case, message):
-    with pytest.raises(run.RunError, match=message):
-        run.summary(read_case(case))
+    with pytest.raises(run_logic.RunError, match=message):
+        run_logic.summary(read_case(case))
 
 
 def test_a_count_printed_twice_fails():
-    with pytest.raises(run.RunError, match="twice"):
-        run.summary(read_case("good.log") + "failures = 0\n")
+    with pytest.raises(run_logic.RunError, match="twice"):
+        run_logic.summary(read_case("good.log") + "failures = 0\n")
 
 
 def test_broken_source_exits_nonzero(tmp_path, capsys):
@@ -44,5 +44,5 @@ def test_broken_source_exits_nonzero(tmp_path, capsys):
     shutil.copytree(os.path.join(ROOT, "benches", "logic"), tree / "benches" / "logic")
     source = tree / "rtl" / "mitvga_ctrl.sv"
     source.write_text(source.read_text().replace("endmodule", ""))
-    assert run.main(["--out", str(tmp_path / "out"), "--root", str(tree)]) == 1
+    assert run_logic.main(["--out", str(tmp_path / "out"), "--root", str(tree)]) == 1
     assert "failures =" not in capsys.readouterr().out
