@@ -46,3 +46,9 @@ def test_broken_source_exits_nonzero(tmp_path, capsys):
     source.write_text(source.read_text().replace("endmodule", ""))
     assert run_logic.main(["--out", str(tmp_path / "out"), "--root", str(tree)]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_relative_out_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert run_logic.main(["--out", "logic"]) == 0
+    assert "transactions = 4000" in capsys.readouterr().out

@@ -51,15 +51,16 @@ def main(argv=None):
     parser.add_argument("--root", default=ROOT, help="project tree that holds the sources")
     args = parser.parse_args(argv)
 
-    os.makedirs(args.out, exist_ok=True)
-    image = os.path.join(args.out, "tb_mitvga_ctrl.vvp")
-    sources = [os.path.join(args.root, path) for path in SOURCES]
+    out = os.path.abspath(args.out)
+    os.makedirs(out, exist_ok=True)
+    image = os.path.join(out, "tb_mitvga_ctrl.vvp")
+    sources = [os.path.join(os.path.abspath(args.root), path) for path in SOURCES]
 
     # compile
     # Icarus reports an unsupported construct with "sorry" and goes on, so
     # that counts as a failed compile too.
-    status, text = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image] + sources, args.out)
-    with open(os.path.join(args.out, "compile.log"), "w") as handle:
+    status, text = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image] + sources, out)
+    with open(os.path.join(out, "compile.log"), "w") as handle:
         handle.write(text)
     if status != 0 or re.search(r"\b(error|sorry)\b", text, re.IGNORECASE):
         sys.stdout.write(text)
@@ -67,8 +68,8 @@ def main(argv=None):
         return 1
 
     # simulate
-    status, text = run(["vvp", "-n", image, f"+seed={SEED}", f"+transactions={TRANSACTIONS}"], args.out)
-    with open(os.path.join(args.out, "sim.log"), "w") as handle:
+    status, text = run(["vvp", "-n", image, f"+seed={SEED}", f"+transactions={TRANSACTIONS}"], out)
+    with open(os.path.join(out, "sim.log"), "w") as handle:
         handle.write(text)
     for line in text.splitlines():
         if line.startswith(("FAIL", "unknown")):
