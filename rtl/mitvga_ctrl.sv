@@ -21,8 +21,8 @@ module mitvga_ctrl (
     localparam int FRAME_BITS = 16;
 
     // frame state, cleared whenever cs_n is high
-    // The counter and the read shifter are reset asynchronously by cs_n as
-    // well as rst_n, because sclk stops between frames and cannot clear them.
+    // The counter and both shifters are reset asynchronously by cs_n as well
+    // as rst_n, because sclk stops between frames and cannot clear them.
     logic        frame_rst_n;
     logic [4:0]  bit_count;
     logic [14:0] shift_in;
