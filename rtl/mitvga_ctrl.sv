@@ -22,7 +22,8 @@ module mitvga_ctrl (
 
     // frame state, cleared whenever cs_n is high
     // The counter and both shifters are reset asynchronously by cs_n as well
-    // as rst_n, because sclk stops between frames and cannot clear them.
+    // as rst_n, because sclk may stop between frames and can't be relied on
+    // to clear them.
     logic        frame_rst_n;
     logic [4:0]  bit_count;
     logic [14:0] shift_in;
