@@ -58,8 +58,8 @@ Implementation
 
 The bit counter and the two shift registers are reset by rst_n and by cs_n high, both
 asynchronously, because sclk may stop between frames and can't be relied on to clear them.
-GAIN and MODE are reset by rst_n alone. The read data is chosen after the 8th rising edge, when the read flag and the address are in, and the
-following falling edge puts bit 7 on sdo.
+GAIN and MODE are reset by rst_n alone. The read data is chosen after the 8th rising edge,
+when the read flag and the address are in, and the following falling edge puts bit 7 on sdo.
 
 Verification
 ------------
