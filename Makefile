@@ -5,6 +5,7 @@ TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv
 BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40
 
 .PHONY: all tables sizes layout cosim layout-png test sim signoff ci offset results clean crossings mismatch logic flow flow-png
+JOBS ?= $(shell nproc)
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
 all: tables sizes layout
@@ -89,10 +90,10 @@ crossings: layout
 mismatch: layout
 	@mkdir -p build/mismatch
 	@for corner in ss_cold ff_hot ss_hot ff_cold; do for bench in ac trim; do \
-	  signoff sim signoff/mitvga.toml $$bench --corner $$corner --samples 16 > build/mismatch/$$bench.$$corner.txt 2>&1; \
+	  signoff sim signoff/mitvga.toml $$bench --corner $$corner --samples 16 -j $(JOBS) > build/mismatch/$$bench.$$corner.txt 2>&1; \
 	  status=$$?; cat build/mismatch/$$bench.$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
 	  rm -rf build/mismatch/$$bench.$$corner; mkdir -p build/mismatch/$$bench.$$corner; \
 	  for run in build/signoff/mitvga.sim.$$bench/spec/$$bench/$${corner}_sample_*; do \
-	    cat $$run/run.log $$run/command.log > build/mismatch/$$bench.$$corner/sample_$${run##*_}.log 2>/dev/null; \
+	    { cat $$run/run.log 2>/dev/null; cat $$run/command.log 2>/dev/null; true; } > build/mismatch/$$bench.$$corner/sample_$${run##*_}.log; \
 	  done; \
 	done; done

@@ -1,10 +1,11 @@
-Crossings and mismatch at the extreme corners
-=============================================
+Crossings and mismatch at the corners
+====================================
 
 The sign-off corners pair slow devices with high poly resistance and fast ones with low, and
 mismatch runs at tt only. Before the corners were taken as closed we ran each block's shortest
 bench (ac, noise, stab, supply and trim) once at the crossings below, and the ac and trim
-benches with 16 fixed mismatch seeds at ss_hot and ff_cold. Both runs are outside CI.
+benches with 16 fixed mismatch seeds at the four corners other than tt. Both runs are outside
+CI.
 
 Every figure here is from the extracted core (the folded netlist of layout/core.py, see
 doc/failures/extracted-fingers.rst) with the other blocks as schematics, made on 2026-12-24 by
@@ -44,24 +45,29 @@ specification does not hold it. The noise figure is 6.54 dB with ss_hot's device
 temperature, res high and cap low, 0.04 dB over the design's own aim of 6.5 dB and under the
 specification's 7 dB. Nothing had to be mended, so no crossing was added as a row.
 
-Mismatch at ss_hot and ff_cold
-------------------------------
+Mismatch at the corners other than tt
+-------------------------------------
 
-======================================= ================ ================
-Figure, 16 seeds                        ss_hot           ff_cold
-======================================= ================ ================
-Gain, code 31 (dB)                      23.57 to 24.40   23.14 to 24.10
-Gain, code 0 (dB)                       11.60 to 12.62   11.54 to 12.71
-Smallest step (dB)                      0.173 to 0.184   0.166 to 0.177
-Largest step (dB)                       0.868 to 0.923   0.829 to 0.892
-Worst drift from 27 C, 1.8 V (dB)       0.22 to 0.34     0.03 to 0.10
-S11, code 31 (dB)                       -16.2 to -14.9   -13.9 to -12.6
-Gain after trim (dB)                    19.51 to 19.95   19.72 to 20.13
-Offset at the tester (dB)               -2.79 to -2.68   -2.81 to -2.69
-======================================= ================ ================
+Sign-off runs the 16 seeds at tt. ``make mismatch`` runs the same seeds at the other four
+corners; the table is from its run of 2026-12-24 on the final circuit (logs in build/mismatch/,
+one per seed).
+
+======================================= ================ ================ ================ ================
+Figure, 16 seeds                        ss_cold          ff_hot           ss_hot           ff_cold
+======================================= ================ ================ ================ ================
+Gain, code 31 (dB)                      23.61 to 24.66   23.14 to 23.90   23.57 to 24.40   23.14 to 24.10
+Gain, code 0 (dB)                       11.73 to 13.01   11.42 to 12.35   11.60 to 12.62   11.54 to 12.71
+Smallest step (dB)                      0.169 to 0.182   0.170 to 0.180   0.173 to 0.184   0.166 to 0.177
+Largest step (dB)                       0.855 to 0.919   0.846 to 0.900   0.868 to 0.923   0.829 to 0.892
+Worst drift from 27 C, 1.8 V (dB)       0.04 to 0.13     0.14 to 0.26     0.22 to 0.34     0.03 to 0.10
+S11, code 31 (dB)                       -17.1 to -15.2   -12.8 to -11.9   -16.2 to -14.9   -13.9 to -12.6
+Gain after trim (dB)                    19.78 to 20.15   19.69 to 20.00   19.51 to 19.95   19.72 to 20.13
+Offset at the tester (dB)               -2.79 to -2.68   -2.81 to -2.69   -2.79 to -2.68   -2.81 to -2.69
+======================================= ================ ================ ================ ================
 
 The largest step stays under 0.93 dB. Nominally it is the step from code 0 to 1, whose bound
 is 20 log10(10/9) = 0.92 dB with the pedestal of 9 units; which step is largest in each seed
 was not read. At ss_hot the trimmed gains at the tester's 27 C and 1.8 V run from 19.80 to
 20.20 dB, and the same codes read 0.2 to 0.35 dB lower at 85 C and 1.71 V, which gives the
-lowest trimmed gain of 19.51 dB.
+lowest trimmed gain of 19.51 dB. At ff_hot five seeds of 16 put S11 above the stretch aim of
+-12 dB (worst -11.9 dB), with 2.9 dB left to the specification's -9 dB.
