@@ -1,18 +1,24 @@
 mitvga datasheet
 ================
 
-mitvga is an inductorless variable-gain LNA for the 401 to 406 MHz MedRadio band in SKY130. It
-takes a 50 ohm antenna at ``rfin`` and drives the on-chip mixer (0.5 pF parallel 5 kohm) at
-``out``. A 5-bit code sets the gain from about 12 to about 24 dB, and production test trims the
-code to 20 dB through the test output ``tout``. Gain means V(out) over V(rfin) at 403.5 MHz.
+mitvga is an inductorless variable-gain LNA for the 401 to 406 MHz MedRadio band in SKY130,
+the receive input of an implant microcontroller. It takes a 50 ohm antenna at ``rfin`` and
+drives the on-chip mixer (0.5 pF parallel 5 kohm) at ``out``. A 5-bit code sets the gain from
+about 12 to about 24 dB in steps of at most 0.92 dB, and production test trims the code to
+20 dB through the test output ``tout``. The microcontroller writes the code and the test mode
+over SPI into a small register block, mitvga_ctrl. Gain means V(out) over V(rfin) at
+403.5 MHz throughout.
 
-The input stage and the inter-stage buffer form the core, which is drawn (layout/core.py) and
-simulated from its extraction. The bias, DAC, gain stage and output buffer are simulated as
-schematics with estimated wire loads. Every figure below says which, and names the run that
-made it. No figure comes from a behavioural model, which is not built yet.
+The IP is delivered as transistor-level SPICE (cells/), with the core (input stage and
+inter-stage buffer) drawn by layout/core.py, the register block as synthesisable
+SystemVerilog (rtl/mitvga_ctrl.sv), and a Verilog-A model (model/mitvga.va) for system
+simulation. Every figure in this sheet says whether it comes from the extracted core, from a
+schematic or from the model, and names the run that made it.
 
 Ports
 -----
+
+The analog IP:
 
 ========= ========= ===========================================================================
 Port      Direction Description
@@ -22,9 +28,44 @@ out       output    to the mixer, 0.5 pF parallel 5 kohm to vss
 tout      output    test output into the tester's AC-coupled 50 ohm, driven only in test mode
 code[4:0] input     gain code, 1.8 V CMOS, 31 is the highest gain
 test_en   input     test mode, 1.8 V CMOS, active high
-iref      input     reference current sourced into the pin, see below
+iref      input     reference current sourced into the pin, see the operating conditions
 vdd, vss  supply    1.71 to 1.89 V
 ========= ========= ===========================================================================
+
+The register block, mitvga_ctrl, sits between the microcontroller's SPI port and the IP's
+``code`` and ``test_en`` pins:
+
+======== ========= ==========================================================================
+Port     Direction Description
+======== ========= ==========================================================================
+rst_n    input     asynchronous reset, active low
+sclk     input     serial clock, idle low (SPI mode 0), up to 20 MHz
+cs_n     input     chip select, active low
+sdi      input     serial data, sampled on the rising edge of sclk
+sdo      output    read-back data, changed on the falling edge of sclk, low when not reading
+code     output    gain code to the IP (5 bits)
+test_en  output    test mode to the IP
+======== ========= ==========================================================================
+
+Registers
+---------
+
+A frame is 16 bits sent MSB first while ``cs_n`` is low: bit 15 is read (1) or write (0),
+bits 14:8 the address and bits 7:0 the data. A write takes effect on the 16th rising edge of
+``sclk``, and all five code bits change on that one edge. A frame cut short by ``cs_n``
+changes nothing. During a read, ``sdo`` carries the data byte while frame bits 7 to 0 are
+clocked. For example, 0x001F sets code 31, and 0x8000 reads it back as 0x1F in the second
+byte.
+
+======= ===== ==== ===== ==================================================
+Address Name  Bits Reset Function
+======= ===== ==== ===== ==================================================
+0x00    GAIN  4:0  16    gain code, bits 7:5 read as zero
+0x01    MODE  0    0     test_en, bits 7:1 read as zero
+others        none       read as zero, writes are ignored
+======= ===== ==== ===== ==================================================
+
+doc/control_logic.rst describes the block, its testbench and its timing constraints.
 
 Operating conditions
 --------------------
@@ -39,18 +80,24 @@ iref                 10 uA at 27 C, of which 70 % is proportional to absolute te
 Pad at rfin          bond pad and ESD clamp of 0.5 pF to vss, the load the IP was designed for
 Source               50 ohm
 Load at out          0.5 pF parallel 5 kohm
+Code and test_en     1.8 V CMOS, through up to 1 kohm
 ==================== ==========================================================================
 
 A bandgap core gives both parts of iref, its PTAT current and a constant one from its output
 voltage over a resistor. The share matters. With iref fully PTAT the first whole circuit's
 nfets gained about 14 % of gm from -20 to 85 C while its pfets stayed flat, and its gain rose
 1.1 dB over that range (schematic operating points at tt, before this release). With the 70/30
-law the gain of this release at a fixed code stays within 0.29 dB of its 27 C, 1.8 V value at
-the five corners (sign-off run of 2026-12-24) and within 0.40 dB at the crossings (crossings
-run of 2026-12-24), both on the extracted core.
+law the gain at a fixed code stays within 0.29 dB of its 27 C, 1.8 V value at the five corners
+(sign-off run of 2026-12-24) and within 0.40 dB at the crossings (crossings run of
+2026-12-24), both on the extracted core.
 
 Normal operation
 ----------------
+
+After power-up the microcontroller holds ``rst_n`` low until the supply is up, which sets code
+16 and normal mode, and then writes the code it wants. The chain bench does exactly this at
+every corner: it ramps the supply with the register block in reset, writes code 31 over SPI at
+10 MHz, and reads the gain from a tone at -50 dBm once the bias has settled.
 
 The input stage is a complementary current-reuse inverter (M3 over the cascoded M4) at 1.6 mA.
 Its load is a diode share of M3 (M3b) beside a share of M4 (M4l), each about a seventh of the
@@ -70,40 +117,50 @@ and no step can exceed 20 log10(10/9) = 0.92 dB. An nfet in triode (Md) under M8
 flat with level instead of rising 1.6 dB before it compresses.
 
 The output buffer is a body-tied follower, AC coupled from o2. Every current is a mirror of
-iref, so the IP needs no start-up circuit. The chain bench in the results below ramps the
-supply, and reads the gain settled to 0.1 dB within 0.4 us of a code step from 0 to 31.
+iref, so the IP needs no start-up circuit. After a write from code 0 to code 31 the gain
+settles to 0.1 dB within 0.4 us.
+
+The gain is not flat outside the band. It falls by about 2 dB for every 100 MHz around
+403.5 MHz and peaks near 50 MHz, as the frequency plot below shows, so a strong signal well
+below the band reaches the mixer with more gain than the wanted one.
 
 Test mode and trim
 ------------------
 
-With ``test_en`` high, a switch joins ``out`` to a test follower that drives ``tout``. Its sink
-takes 12.7 mA at tt (supply bench of the sign-off run of 2026-12-24), which the tester's supply
-must provide. The tester reads S21 and S11 at
-403.5 MHz for every code. The test follower takes its input after the normal follower, so the
-tester measures the normal path itself and the test path adds only the test follower's own
-gain into 50 ohm. The trim procedure (trim/trim.py) turns each reading into
-V(tout)/V(rfin) = abs(S21/(1 + S11)), so a die whose input is not exactly 50 ohm still reads
-right. It subtracts one test-path offset, characterised once at tt with the extracted core
-(trim/offset.toml, written by trim/characterise.py), and picks the code whose predicted
-normal-mode gain is nearest 20 dB. If 20 dB lies outside the measured span it reports the span
-and fails.
+With ``test_en`` high (MODE = 1), a switch joins ``out`` to a test follower that drives
+``tout``. Its sink takes 12.7 mA at tt (supply bench of the sign-off run of 2026-12-24), which
+the tester's supply must provide. The tester reads S21 and S11 at 403.5 MHz for every code.
+The test follower takes its input after the normal follower, so the tester measures the normal
+path itself and the test path adds only the test follower's own gain into 50 ohm. The trim
+procedure (trim/trim.py) turns each reading into V(tout)/V(rfin) = abs(S21/(1 + S11)), so a
+die whose input is not exactly 50 ohm still reads right. It subtracts one test-path offset,
+characterised once at tt with the extracted core (trim/offset.toml, written by
+trim/characterise.py), and picks the code whose predicted normal-mode gain is nearest 20 dB.
+If 20 dB lies outside the measured span it reports the span and fails. The chosen code is then
+written to GAIN at every power-up.
 
 A part is trimmed once, at 27 C and 1.8 V. The trim bench does the same: it runs the tester at
 that condition with the corner's process, passives and mismatch seed, then reads the chosen
-code in normal mode at the corner's own temperature and supply. The register block that will
-hold the code is not built yet, so the bench takes code 16 as its reset code.
+code in normal mode at the corner's own temperature and supply. It starts from the reset code,
+16.
+
+MODEL_SECTION
 
 Results
 -------
 
 .. include:: results.rst
 
-The crossings of process, supply, temperature and the passives, and mismatch at ss_hot and
-ff_cold, are in crossings.rst.
+The crossings of process, supply, temperature and the passives, and mismatch at the corners
+other than tt, are in crossings.rst.
 
 .. image:: gain_vs_code.png
 
+.. image:: match_and_noise.png
+
 .. image:: compression.png
+
+.. image:: trim.png
 
 Layout
 ------
@@ -117,12 +174,10 @@ rows with dummies and their cascodes in rows stacked A B B A, the bias resistors
 deep n-well above the M6 sink. Magic's full DRC and the kit's KLayout deck find no error, netgen
 matches the schematic, and Magic extracts capacitance only.
 
+The register block routes in 80 by 80 um on sky130hd (doc/control_logic.rst). The bias, DAC,
+gain stage and output buffer are not drawn in this release.
+
 Limits of this release
 ----------------------
 
-The noise figure is 6.46 dB at ff_hot and 6.48 dB at ss_hot on the extracted core, against the
-specification's 7 dB and its stretch aim of 5.5 dB, which is missed there. IP1dB is set by the
-input stage, which starts to compress near -30 dBm, and lies at -24.3 to -26.8 dBm. The p-well
-junctions of the two output followers are estimated capacitances, because the kit's pw2dn
-diode injects current in ngspice. The Verilog-A model, the control logic and its flow are not
-built, so no figure here comes from the model and the code is driven straight from the bench.
+LIMITS_SECTION

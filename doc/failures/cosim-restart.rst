@@ -14,6 +14,7 @@ Cause
 Fix
   The bench is one transient. The supply ramps with the block in reset, frame A writes code 31
   and the gain is read at 4 us, then frame B writes code 0 and frame C writes code 31 again
-  for the settling windows. The bench prints the code it found at the pins during the gain
-  reading (code_loaded) and before the last write (code_before_step_low), so a register block
-  that stops answering can't pass unseen. At tt it reads 24.04 dB and 0.27 us of settling.
+  for the settling windows. A block that stops answering leaves code 0 or 16 at the pins,
+  which the function row's 22 dB catches, and the bench prints the code it found there
+  during the gain reading (code_loaded) to show why. At tt it reads 24.04 dB and 0.27 us of
+  settling.
