@@ -581,3 +581,80 @@ def read_chain(log, codes=CODES):
         "test_db": 20 * math.log10(abs(complex(*test[0]))),
         "nf_db": 10 * math.log10(total ** 2 / source ** 2),
     }
+
+
+# transients for the limiters, one power staircase a run
+# The blocks see the levels that they see in the whole circuit, stepped alike, because their
+# bias networks move with the swing over hundreds of nanoseconds and the staircase sets how far.
+CHAIN_LEVELS_DBM = (-40, -34, -30, -28, -27, -26, -25, -24, -23, -22, -21, -20, -18, -16, -14, -12, -10)
+LIMITER_CODES = (31, 0)
+
+
+def core_transient_deck(header, netlist, root, loads, load_ohm, load_farad, control_lines):
+    from compression import emf, staircase
+    lines = ["mitvga model fit: core compression, one power staircase"]
+    extra = [os.path.join(root, "cells", "core.spice")] if needs_core_level(netlist) else []
+    lines += includes(header, netlist, extra)
+    lines += [
+        SUPPLY_LINES,
+        staircase("vlevel", [emf(level) for level in CHAIN_LEVELS_DBM]),
+        f"bsrc src 0 v=v(vlevel)*sin(2*pi*{F0}*time)",
+        "rsrc src rfin 50",
+        "xbias iref ib_m2 ib_rep ib_isb ib_out ib_dac vdd 0 bias",
+        *bias_ends({"ib_m2", "ib_rep", "ib_isb"}),
+        "xcore rfin o1 o1 b1 ib_m2 ib_rep ib_isb vdd 0 core",
+        *load_lines(loads, ["rfin", "ib_m2", "ib_rep", "ib_isb"]),
+        *[line.replace(" fb ", " o1 ") for line in load_lines(loads, ["fb"])],
+        "cblock b1 load 1u",
+        f"rload load 0 {load_ohm:.6g}",
+        f"cload b1 0 {load_farad:.6g}",
+    ]
+    lines += control(control_lines)
+    return "\n".join(lines) + "\n"
+
+
+def gain_stage_transient_deck(header, netlist, root, loads, amplitudes, control_lines):
+    from compression import staircase
+    lines = ["mitvga model fit: gain stage compression, one staircase a code"]
+    lines += includes(header, netlist)
+    lines += [CODE_LINES, SUPPLY_LINES,
+              staircase("vlevel", amplitudes),
+              f"bb1 b1 0 v=0.4+v(vlevel)*sin(2*pi*{F0}*time)",
+              "xbias iref ib_m2 ib_rep ib_isb ib_out ib_dac vdd 0 bias",
+              *bias_ends({"ib_out", "ib_dac"}),
+              "xgv b1 o2 vg8 vg8c vdd 0 gv_stage",
+              "xdac code0 code1 code2 code3 code4 ib_dac vg8 vg8c vdd 0 dac",
+              "xout o2 out tout test_en ib_out vdd 0 out_buf",
+              *load_lines(loads, ["b1", "o2", "out", "tout", "vg8", "vg8c", "ib_out", "ib_dac"]),
+              MIXER_LINES]
+    lines += control(control_lines)
+    return "\n".join(lines) + "\n"
+
+
+def buffer_transient_deck(header, netlist, root, loads, amplitudes, control_lines):
+    from compression import staircase
+    lines = ["mitvga model fit: output buffer compression into the mixer"]
+    lines += includes(header, netlist)
+    lines += [SUPPLY_LINES,
+              "rtest test_en 0 1k",
+              staircase("vlevel", amplitudes),
+              f"bo2 o2 0 v=1.0+v(vlevel)*sin(2*pi*{F0}*time)",
+              "xbias iref ib_m2 ib_rep ib_isb ib_out ib_dac vdd 0 bias",
+              *bias_ends({"ib_out"}),
+              "xout o2 out tout test_en ib_out vdd 0 out_buf",
+              *load_lines(loads, ["o2", "out", "tout", "ib_out"]),
+              MIXER_LINES]
+    lines += control(control_lines)
+    return "\n".join(lines) + "\n"
+
+
+def chain_transient_deck(title, dut, levels_dbm, code, data_file, osdi=None):
+    from compression import emf, staircase, transient_control
+    body = osdi_lines(osdi) + [f"alterparam code = {code}", "reset"]
+    body += transient_control(["v(rfin)", "v(out)"], len(levels_dbm), data_file)
+    lines = [title] + dut + [CODE_LINES, SUPPLY_LINES,
+                             staircase("vlevel", [emf(level) for level in levels_dbm]),
+                             f"bsrc src 0 v=v(vlevel)*sin(2*pi*{F0}*time)",
+                             "rsrc src rfin 50", MIXER_LINES]
+    lines += control(body)
+    return "\n".join(lines) + "\n"

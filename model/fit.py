@@ -194,6 +194,17 @@ def gain_stage_response(p, s, current, drive=1.0, inject=0.0):
     return o2, drawn
 
 
+def stage_drive(p, s, current):
+    """The transconductors' current at o2 per volt at b1, which the stage's limiter sees."""
+    gm = stage_gm(p, current)
+    o2, _ = gain_stage_response(p, s, current, 1.0, 0.0)
+    gate8 = s * p["c_8"] / (s * p["c_8"] + p["g_r8"] + s * p["c_g8"])
+    feedback = p["g_r7"] + s * p["c_m"]
+    gate7 = (s * p["c_7"] + feedback * o2) / (s * p["c_7"] + s * p["c_g7"] + feedback)
+    tau8 = p["tau_8"] * p["i_ref"] / np.asarray(current)
+    return gm * (p["share"] * gate7 + (1 - p["share"]) * gate8 / (1 + s * tau8))
+
+
 STAGE_NAMES = ("c_7", "g_r7", "c_8", "g_r8", "c_g7", "c_g8", "c_m", "gm_ref", "tau_8",
                "g_o2", "g_o2_per_amp", "c_o2", "r_s", "c_s")
 
@@ -360,10 +371,9 @@ def chain_gain(p, s, code):
     return o1_gain * b1_gain * o2 * buffer_gain(p, s)
 
 
-def core_load(p, s=S0):
-    """The gain stage's input admittance at the middle code, as the core deck's R and C."""
-    middle = stage_current(p, 16)
-    _, taken = gain_stage_response(p, s, middle, 1.0, 0.0)
+def core_load(p, s=S0, code=16):
+    """The gain stage's input admittance at one code, as the core deck's R and C."""
+    _, taken = gain_stage_response(p, s, stage_current(p, code), 1.0, 0.0)
     if taken.real <= 0 or taken.imag <= 0:
         raise ModelError(f"gain stage input admittance {taken} S is not a resistor and capacitor")
     return 1 / taken.real, taken.imag / s.imag
@@ -423,12 +433,12 @@ def fit_blocks(stage_params, core, buffer, stage, c_pad, load, steps=80):
 
 
 CARD_ORDER = (
-    "c_pad", "c_in", "c_x", "g_1", "a_1", "tau_o1", "tau_fb", "v_lim_1", "e_1",
-    "g_5", "tau_5", "a_5", "tau_g5", "c_b1", "v_lim_5", "e_5",
+    "c_pad", "c_in", "c_x", "g_1", "a_1", "tau_o1", "tau_fb", "v_lim_1", "e_1", "knee_1",
+    "g_5", "tau_5", "a_5", "tau_g5", "c_b1", "v_lim_5", "e_5", "knee_5",
     "i_unit", "pedestal", "mirror", "i_ref", "gm_ref", "alpha", "share", "tau_8", "c_gin",
     "c_7", "c_g7", "g_r7", "c_m", "c_8", "c_g8", "g_r8", "g_o2", "g_o2_per_amp", "c_o2", "r_s", "c_s",
-    "k_lim", "e_gv",
-    "tau_cc", "a_ob", "g_fn", "tau_fn", "c_out", "v_out", "v_lim_out", "e_out", "r_tap", "c_tap",
+    "k_lim", "e_gv", "knee_gv",
+    "tau_cc", "a_ob", "g_fn", "tau_fn", "c_out", "v_out", "v_lim_out", "e_out", "knee_out", "r_tap", "c_tap",
     "tau_ct", "a_t", "g_ft", "tau_ft", "c_tout", "g_keep", "v_tout",
     "noise_in", "noise_o2", "noise_o2_per_gm", "noise_out",
     "i_ref_fit", "r_iref", "i_dd", "i_dd_test",
@@ -437,7 +447,7 @@ CARD_ORDER = (
 
 def card(p, name="mitvga_fit"):
     """The .model line of the fitted parameters; limiters not fitted keep the model's defaults."""
-    missing = [key for key in CARD_ORDER if key not in p and not key.startswith(("v_lim", "e_", "k_lim"))]
+    missing = [key for key in CARD_ORDER if key not in p and not key.startswith(("v_lim", "e_", "k_lim", "knee"))]
     if missing:
         raise ModelError(f"parameters missing from the fit: {missing}")
     values = []

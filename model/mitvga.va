@@ -24,8 +24,9 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
     parameter real a_1 = 5.2 from (0:inf);
     parameter real tau_o1 = 0.2e-9 from (0:inf);
     parameter real tau_fb = 50e-9 from (0:inf);
-    parameter real v_lim_1 = 0.3 from (0:inf);
+    parameter real v_lim_1 = 2 from (0:inf);
     parameter real e_1 = 0 from (-1:1);
+    parameter real knee_1 = 1 from [0.5:5];
 
     // inter-stage follower
     parameter real g_5 = 15e-3 from (0:inf);
@@ -33,8 +34,9 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
     parameter real a_5 = 0.9 from (0:inf);
     parameter real tau_g5 = 0.5e-6 from (0:inf);
     parameter real c_b1 = 0.5e-12 from [0:inf);
-    parameter real v_lim_5 = 0.2 from (0:inf);
+    parameter real v_lim_5 = 0.5 from (0:inf);
     parameter real e_5 = 0 from (-1:1);
+    parameter real knee_5 = 1 from [0.5:5];
 
     // DAC and gain stage
     parameter real i_unit = 2.25e-6 from (0:inf);
@@ -58,8 +60,9 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
     parameter real c_o2 = 0.3e-12 from [0:inf);
     parameter real r_s = 330 from (0:inf);
     parameter real c_s = 0.85e-12 from (0:inf);
-    parameter real k_lim = 1 from (0:inf);
+    parameter real k_lim = 5 from (0:inf);
     parameter real e_gv = 0 from (-1:1);
+    parameter real knee_gv = 1 from [0.5:5];
 
     // output buffer and test path
     parameter real tau_cc = 0.1e-6 from (0:inf);
@@ -68,8 +71,9 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
     parameter real tau_fn = 50e-12 from (0:inf);
     parameter real c_out = 0.2e-12 from [0:inf);
     parameter real v_out = 0.7 from [0:inf);
-    parameter real v_lim_out = 0.5 from (0:inf);
+    parameter real v_lim_out = 0.7 from (0:inf);
     parameter real e_out = 0 from (-1:1);
+    parameter real knee_out = 1 from [0.5:5];
     parameter real r_tap = 100 from (0:inf);
     parameter real c_tap = 0.3e-12 from (0:inf);
     parameter real tau_ct = 0.3e-6 from (0:inf);
@@ -101,11 +105,15 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
 
     real scale, unit_count, enable, current, gm, tau8;
 
+    // y = u (1 + e r / (1 + r)) / (1 + r^m)^(1 / 2m), r = (u / L)^2: clips at L with a knee
+    // of sharpness m, and changes the gain by about e below the knee (expansion if positive).
+    // r has a floor so that r^(m - 1) stays finite at zero signal, where m is under 1.
     analog function real limit;
-        input value, level, expansion;
-        real value, level, expansion;
+        input value, level, expansion, knee;
+        real value, level, expansion, knee, ratio;
         begin
-            limit = level * tanh(value * (1 + expansion * (value / level) * (value / level)) / level);
+            ratio = (value / level) * (value / level) + 1e-20;
+            limit = value * (1 + expansion * ratio / (1 + ratio)) / pow(1 + pow(ratio, knee), 0.5 / knee);
         end
     endfunction
 
@@ -147,13 +155,13 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
 
         // input stage, x to o1, and M1's AC-coupled gate from o1
         I(o1, vss) <+ g_state * (V(o1, vss) + tau_o1 * ddt(V(o1, vss)));
-        I(o1, vss) <+ g_state * limit(a_1 * V(x, vss), v_lim_1, e_1);
+        I(o1, vss) <+ g_state * limit(a_1 * V(x, vss), v_lim_1, e_1, knee_1);
         I(g1, vss) <+ g_state * (V(g1, vss) + tau_fb * ddt(V(g1, vss) - V(o1, vss)));
 
         // inter-stage follower, o1 to b1
         I(g5, vss) <+ g_state * (V(g5, vss) + tau_g5 * ddt(V(g5, vss) - V(o1, vss)));
         I(d5, vss) <+ g_state * (V(d5, vss) + tau_5 * ddt(V(d5, vss))
-            - limit(a_5 * V(g5, vss), v_lim_5, e_5) + V(b1, vss));
+            - limit(a_5 * V(g5, vss), v_lim_5, e_5, knee_5) + V(b1, vss));
         I(b1, vss) <+ -g_5 * V(d5, vss) + c_b1 * ddt(V(b1, vss));
 
         // gain stage gates, each AC coupled from b1; M7's is fed back from o2 through R7
@@ -168,7 +176,7 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
         I(n8, vss) <+ g_state * (V(n8, vss) + tau8 * ddt(V(n8, vss)) - V(g8, vss));
 
         // gain stage output and its load network
-        I(o2, vss) <+ limit(gm * (share * V(g7, vss) + (1 - share) * V(n8, vss)), k_lim * current, e_gv);
+        I(o2, vss) <+ limit(gm * (share * V(g7, vss) + (1 - share) * V(n8, vss)), k_lim * current, e_gv, knee_gv);
         I(o2, vss) <+ (g_o2 + g_o2_per_amp * current) * V(o2, vss) + c_o2 * ddt(V(o2, vss));
         I(o2, vss) <+ white_noise(noise_o2 + noise_o2_per_gm * gm, "stage");
         I(o2, o2_rc) <+ V(o2, o2_rc) / r_s;
@@ -177,7 +185,7 @@ module mitvga(rfin, out, tout, code0, code1, code2, code3, code4, test_en, iref,
         // output follower, AC coupled from o2
         I(gate_out, vss) <+ g_state * (V(gate_out, vss) + tau_cc * ddt(V(gate_out, vss) - V(o2, vss)));
         I(d_out, vss) <+ g_state * (V(d_out, vss) + tau_fn * ddt(V(d_out, vss))
-            - v_out - limit(a_ob * V(gate_out, vss), v_lim_out, e_out) + V(out, vss));
+            - v_out - limit(a_ob * V(gate_out, vss), v_lim_out, e_out, knee_out) + V(out, vss));
         I(out, vss) <+ -g_fn * V(d_out, vss) + c_out * ddt(V(out, vss));
         I(out, vss) <+ white_noise(noise_out, "output");
 
