@@ -2,12 +2,12 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
-BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40
+BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40 model
 
-.PHONY: all tables sizes layout layout-png test sim signoff ci offset results clean crossings mismatch
+.PHONY: all tables sizes layout layout-png model model-records test sim signoff ci offset results clean crossings mismatch
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
-all: tables sizes layout
+all: tables sizes layout model
 
 # the drawn core, its extraction by signoff, and the extraction with its fingers folded
 layout: build/extracted/core_folded.spice
@@ -20,6 +20,13 @@ build/extracted/core.spice: build/gds/core.gds cells/core.spice
 
 build/extracted/core_folded.spice: build/extracted/core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< --out $@
+
+# Verilog-A model for ngspice's pre_osdi (the model bench compiles its own copy into its run folder)
+model: build/model/mitvga.osdi
+
+build/model/mitvga.osdi: model/mitvga.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # layout picture for the datasheet
 layout-png: build/gds/core.gds
@@ -46,6 +53,7 @@ signoff: layout
 
 ci:
 	$(MAKE) layout
+	$(MAKE) model
 	$(MAKE) test
 	$(MAKE) signoff
 	@echo "Open items (signoff/pending):"
@@ -65,6 +73,10 @@ results:
 # outside CI: each block's shortest bench at the crossings, and mismatch at the extreme corners
 crossings: layout
 	$(PYTHON) benches/crossings.py --out build/crossings --extracted build/extracted/core_folded.spice
+
+# outside CI: gain against input power and frequency from the model fitted at tt
+model-records: layout model
+	$(PYTHON) model/records.py
 
 mismatch: layout
 	@mkdir -p build/mismatch

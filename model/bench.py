@@ -1,13 +1,12 @@
 """Model bench: fit the Verilog-A model from block simulations, then compare it with the transistors."""
 
-import math
 import os
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import numpy as np  # noqa: E402
+import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import fit  # noqa: E402
 from blocks import ModelError  # noqa: E402

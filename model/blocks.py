@@ -8,7 +8,6 @@ import subprocess
 F0 = 403.5e6
 CODES = range(32)
 SWEEP = "dec 10 1e6 2e9"
-NOISE_ROOM_K = 290.0
 
 
 class ModelError(RuntimeError):
@@ -658,3 +657,25 @@ def chain_transient_deck(title, dut, levels_dbm, code, data_file, osdi=None):
                              "rsrc src rfin 50", MIXER_LINES]
     lines += control(body)
     return "\n".join(lines) + "\n"
+
+
+def frequency_deck(title, dut, codes, osdi=None, sweep_spec="dec 20 1e6 1e9"):
+    """Gain V(out)/V(rfin) over frequency at each code, normal mode."""
+    body = osdi_lines(osdi)
+    for code in codes:
+        body += [f"let code_now = {code}", f"alterparam code = {code}", "reset", f"ac {sweep_spec}",
+                 *echo_complex_sweep("frequency", ["v(out)/v(rfin)"]), "destroy all"]
+    lines = [title] + dut + [CODE_LINES, SUPPLY_LINES, "vsrc src 0 dc 0 ac 1", "rsrc src rfin 50", MIXER_LINES]
+    lines += control(body)
+    return "\n".join(lines) + "\n"
+
+
+def read_frequency(log, codes):
+    """{code: (frequencies, gains in dB)} from a frequency deck's log."""
+    found = rows(log)
+    result = {}
+    for code in codes:
+        entries = sweep(found, "frequency", code, 3)
+        result[code] = ([row[0] for row in entries],
+                        [20 * math.log10(max(abs(complex(row[1], row[2])), 1e-30)) for row in entries])
+    return result

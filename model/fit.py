@@ -1,10 +1,4 @@
-"""Parameters of the Verilog-A model of mitvga, fitted from block simulations at one corner.
-
-Each block is fitted to the small-signal equations below, which model/mitvga.va implements
-node for node. The fits run in a fixed number of Levenberg-Marquardt steps, and the gain of
-each stage at 403.5 MHz is then set exactly to its block simulation with the model's own
-loads, so the remaining error is the shape of the gain law over the codes.
-"""
+"""Parameters of the Verilog-A model of mitvga, fitted from block simulations at one corner."""
 
 import math
 
@@ -13,7 +7,6 @@ import numpy as np
 from blocks import F0, ModelError
 
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 ROOM_K = 290.0
 SOURCE_OHM = 50.0
 MIXER_OHM = 5e3
@@ -21,6 +14,11 @@ MIXER_FARAD = 0.5e-12
 TESTER_FARAD = 10e-9
 TESTER_OHM = 50.0
 S0 = 2j * math.pi * F0
+
+
+# Each block is fitted to the small-signal equations below, which model/mitvga.va implements
+# node for node. Each stage's gain at 403.5 MHz is then set exactly to its block simulation
+# with the model's own loads, so what remains is the shape of the gain law over the codes.
 
 
 # Levenberg-Marquardt with a fixed step count
@@ -70,10 +68,6 @@ def relative(model, measured, weight=1.0):
 
 def high_pass(s, tau):
     return s * tau / (1 + s * tau)
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
 def iref_at(temp_c):

@@ -1,12 +1,10 @@
-// mitvga behavioural model: the signal path of the transistor IP, stage by stage
+// mitvga behavioural model, stage for stage with the transistor IP
 //
-// rfin reaches the input stage through the pad and Cin. The input stage's gain a_1 drives o1,
-// and M1 feeds o1 back to x through its AC-coupled gate, which sets Rin. The M5 follower
-// copies o1 onto b1. The gain stage's transconductance follows the DAC's current as a power
-// law, and its gain is that gm over the admittance at o2. The output follower drives out,
-// and in test mode the test follower copies out onto tout. Every parameter comes from
-// block simulations at one corner (model/fit.py). Internal nodes carry signal only, with no
-// DC level, except out and tout.
+// The input stage's gain drives o1, and M1 feeds o1 back to x through its AC-coupled gate,
+// which sets Rin. The gain stage's gm follows the DAC's current as a power law and drives the
+// admittance at o2, and the followers copy o2 to out and, in test mode, out to tout. Every
+// parameter is fitted from block simulations at one corner by model/fit.py, and internal
+// nodes carry signal only, without DC.
 
 `include "constants.vams"
 `include "disciplines.vams"
