@@ -59,6 +59,20 @@ def nearest(frequencies, gains, target):
     return gains[index]
 
 
+def departure(model_frequency, transistor_frequency, low, high):
+    """Largest |model - transistors| in dB between low and high, over the transistors' codes."""
+    worst = 0.0
+    for code in TRANSISTOR_CODES:
+        frequencies, model = model_frequency[code]
+        other_frequencies, transistors = transistor_frequency[code]
+        if list(frequencies) != list(other_frequencies):
+            raise ModelError("model and transistor sweeps do not share their frequencies")
+        for frequency, a, b in zip(frequencies, model, transistors):
+            if low <= frequency <= high:
+                worst = max(worst, abs(a - b))
+    return worst
+
+
 def number(value):
     return "-" if value is None else f"{value:.2f}"
 
@@ -97,9 +111,10 @@ def write_rst(path, label, params, power, model_frequency, transistor_frequency)
         "=============",
         "",
         "These records come from the Verilog-A model of mitvga (model/mitvga.va), fitted at tt from "
-        f"block simulations of the extracted core and the schematic blocks. They were made by {label}. "
-        "The model bench holds the same fit to the transistors within 0.5 dB of gain at 403.5 MHz over "
-        "all 32 codes at every corner, and the specification's limits are judged on the transistors only.",
+        f"block simulations of the extracted core and the schematic blocks by {label}. The model bench "
+        "makes the same fit at every corner and holds the model's gain at 403.5 MHz within 0.5 dB of the "
+        "transistors' over all 32 codes. Only that row judges the model. Every other row of the "
+        "specification is judged on the transistors.",
         "",
         "Gain law",
         "--------",
@@ -126,7 +141,10 @@ def write_rst(path, label, params, power, model_frequency, transistor_frequency)
         "The model's gain from 1 MHz to 1 GHz in normal mode, with the transistors' own at codes 0 and 31 "
         "beside it (extracted core, tt). Below the band the AC coupling sets the response, and the self-bias "
         "of the gain stage's pfet makes the peak near 40 MHz. Above the band the gain falls with the "
-        "capacitance at o2 and at o1.",
+        "capacitance at o2 and at o1. At codes 0 and 31 the model is within "
+        f"{departure(model_frequency, transistor_frequency, 100e6, 1e9):.1f} dB of the transistors from 100 MHz "
+        f"to 1 GHz, and within {departure(model_frequency, transistor_frequency, 1e6, 100e6):.1f} dB below "
+        "100 MHz, where only the shape of the response is meant to hold.",
         "",
         table(["Frequency (MHz)", *[f"Model {code}" for code in FREQUENCY_CODES],
                *[f"Transistors {code}" for code in TRANSISTOR_CODES]], frequency_lines),

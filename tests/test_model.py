@@ -419,3 +419,26 @@ def test_compiled_model_noise_factor_of_two(fitted, tmp_path):
     quiet = dict(params, noise_in=4 * fit.BOLTZMANN * 290 / 50, noise_o2=0.0, noise_o2_per_gm=0.0, noise_out=0.0)
     chain = run_model(str(tmp_path), quiet)
     assert chain["nf_db"] == pytest.approx(10 * math.log10(2), abs=0.005)
+
+
+@needs_tools
+def test_compiled_model_drives_tout_only_in_test_mode(fitted, tmp_path):
+    _, params = fitted
+    folder = str(tmp_path)
+    osdi = bench.compile_model(folder)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(".temp 27\n.param vdd=1.8\n")
+    body = [f"pre_osdi {osdi}"]
+    for mode in (0, 1):
+        body += [f"alterparam test = {mode}", "reset", f"ac lin 1 {fit.F0} {fit.F0}",
+                 *blocks.echo_rows("tout", ["abs(v(tester)/v(rfin))", "abs(v(out)/v(rfin))"], code=str(mode)),
+                 "destroy all"]
+    deck = "\n".join(["tout check", *blocks.model_lines(header, fit.card(params)), blocks.CODE_LINES,
+                      blocks.SUPPLY_LINES, "vsrc src 0 dc 0 ac 1", "rsrc src rfin 50", blocks.MIXER_LINES,
+                      *blocks.control(body)]) + "\n"
+    found = blocks.table(blocks.rows(blocks.run_deck(deck, folder, "tout")), "tout", 2, [0, 1])
+    assert found[0][0] < 1e-3 * found[1][0]
+    # in test mode tout follows out through the test path, into the tester behind its 10 nF
+    expected = fit.test_path_gain(params, fit.S0) * fit.TESTER_OHM * fit.tester_admittance(fit.S0)
+    assert found[1][0] / found[1][1] == pytest.approx(abs(expected), rel=1e-3)
