@@ -18,5 +18,5 @@ Fix
   Every block's staircase now steps through the levels that it sees in the whole circuit's
   staircase (from its small-signal share of each level), with the same 40-cycle dwell. The
   model then reads -25.24 dBm against -25.28 dBm at tt. At the other corners the two differ by
-  up to about 1 dB, which the model bench prints and which gates nothing. The p1db bench
-  (60 cycles, 1 dB steps) remains the figure that the specification is judged on.
+  0.37 to 1.07 dB (ff_hot), which the model bench prints and which gates nothing. The p1db
+  bench (60 cycles, 1 dB steps) remains the figure that the specification is judged on.
