@@ -17,8 +17,9 @@ S0 = 2j * math.pi * F0
 
 
 # Each block is fitted to the small-signal equations below, which model/mitvga.va implements
-# node for node. Each stage's gain at 403.5 MHz is then set exactly to its block simulation
-# with the model's own loads, so what remains is the shape of the gain law over the codes.
+# node for node. The input stage, the follower and the output buffer are then set to their
+# block simulations' gain at 403.5 MHz exactly, with the model's own loads, so what remains
+# is the shape of the gain stage's law over the codes.
 
 
 # Levenberg-Marquardt with a fixed step count
@@ -355,7 +356,7 @@ def fit_noise(core_total, core_source, stage_noise, stage_impedance, stage_gm_va
             "noise_o2_per_gm": float(max(slope, 0.0)), "noise_out": float(out)}
 
 
-# whole chain, for the fit's own check
+# whole chain in normal mode
 def chain_gain(p, s, code):
     """V(out)/V(rfin) of the model with the mixer load, in normal mode."""
     current = stage_current(p, code)
