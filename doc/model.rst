@@ -140,7 +140,9 @@ build/signoff/mitvga.sim.model/spec/model/tt/ after ``signoff sim signoff/mitvga
 Limits
 ------
 
-The card holds one corner. Temperature and supply enter only through iref's current, so
+The fitted elements are effective values rather than the drawn ones. At tt the fit puts M7's
+gate coupling at 1.8 pF where the drawn MIMs make 9 pF, because it weighs the band and the
+codes above the response below 10 MHz. The card holds one corner. Temperature and supply enter only through iref's current, so
 the gain's drift with them (under 0.4 dB) is not in the model. The limiters have no memory,
 while the circuit's bias moves with the swing over 0.1 to 2.6 us, so the model's compression
 holds for the staircase it was fitted on. At tt, code 31, the transistors settle to an IP1dB
