@@ -2,13 +2,13 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
-BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40
+BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40 model
 
-.PHONY: all tables sizes layout cosim layout-png test sim signoff ci offset results clean crossings mismatch logic flow flow-png
+.PHONY: all tables sizes layout cosim layout-png model model-records test sim signoff ci offset results clean crossings mismatch logic flow flow-png
 JOBS ?= $(shell nproc)
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
-all: tables sizes layout
+all: tables sizes layout model
 
 # the drawn core, its extraction by signoff, and the extraction with its fingers folded
 layout: build/extracted/core_folded.spice
@@ -28,6 +28,13 @@ cosim: build/cosim/ctrl_cosim
 build/cosim/ctrl_cosim: benches/ctrl_cosim.sv rtl/mitvga_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ctrl_cosim -o $@ $^
+
+# Verilog-A model for ngspice's pre_osdi (the model bench compiles its own copy into its run folder)
+model: build/model/mitvga.osdi
+
+build/model/mitvga.osdi: model/mitvga.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # layout picture for the datasheet
 layout-png: build/gds/core.gds
@@ -65,6 +72,7 @@ signoff: layout cosim
 
 ci:
 	$(MAKE) layout
+	$(MAKE) model
 	$(MAKE) test
 	$(MAKE) signoff
 	@echo "Open items (signoff/pending):"
@@ -86,6 +94,10 @@ results:
 # outside CI: each block's shortest bench at the crossings, and mismatch at the extreme corners
 crossings: layout
 	$(PYTHON) benches/crossings.py --out build/crossings --extracted build/extracted/core_folded.spice
+
+# outside CI: gain against input power and frequency from the model fitted at tt
+model-records: layout model
+	$(PYTHON) model/records.py
 
 mismatch: layout
 	@mkdir -p build/mismatch
