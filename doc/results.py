@@ -16,38 +16,59 @@ CODE_GAIN = re.compile(r"^code (\d+) gain ([-+\d.eE]+)\s*$")
 BAND = re.compile(r"^band ([-+\d.eE]+)((?: [-+\d.eE]+)+)\s*$")
 
 ROWS = [
-    ("Gain, code 31", "ac", "gain_top_db", "dB", "at least 22"),
-    ("Gain, code 0", "ac", "gain_bottom_db", "dB", "at most 14"),
-    ("Centre of the gain window", "ac", "centre_db", "dB", ""),
-    ("Range of the gain window", "ac", "range_db", "dB", ""),
-    ("Smallest step", "ac", "step_min_db", "dB", "at least 0.05"),
-    ("Largest step", "ac", "step_max_db", "dB", "at most 1.0"),
-    ("Largest drift of a code from 27 C, 1.8 V", "ac", "drift_max_db", "dB", ""),
-    ("S11, 401 to 406 MHz, code 31", "ac", "s11_top_db", "dB", "at most -9"),
-    ("S11, 401 to 406 MHz, code 0", "ac", "s11_bottom_db", "dB", "at most -9"),
-    ("Noise figure, code 31, source at 290 K", "noise", "nf_top_db", "dB", "at most 7"),
-    ("Noise bench on a 3 dB pad at 290 K", "noise_pad", "nf_pad3_db", "dB", ""),
-    ("Input P1dB, code 31", "p1db", "ip1db_top_dbm", "dBm", "at least -30"),
-    ("Largest gain expansion before compression", "p1db", "expansion_max_db", "dB", ""),
-    ("Least out_buf sink current at -30 dBm", "p1db", "out_sink_min_ma", "mA", ""),
-    ("Supply current, code 31", "supply", "idd_top_ma", "mA", "at most 4.0 (tt)"),
-    ("ib_m2 over iref", "supply", "bias_m2_ratio", "", ""),
-    ("ib_isb over iref", "supply", "bias_isb_ratio", "", ""),
-    ("Output sink over its diode", "supply", "out_sink_ratio", "", ""),
-    ("I(M8) over 4 I(M8r)", "supply", "m8_mirror_ratio", "", ""),
-    ("Whole-circuit gain from the supply ramp", "chain", "gain_db", "dB", "at least 22"),
-    ("Settling after code 0 to 31, to 0.1 dB", "chain", "settle_after_step_us", "us", ""),
-    ("Input-loop phase margin, input open", "stab", "pm_deg", "deg", "at least 45"),
-    ("Least Re(Zin), 100 kHz to 10 GHz", "stab", "rezin_min_ohm", "ohm", ""),
-    ("Gain after trim at 27 C, 1.8 V, read at the corner", "trim", "trimmed_gain_db", "dB", "19 to 21"),
-    ("The same code at the tester's 27 C, 1.8 V", "trim", "tester_trimmed_gain_db", "dB", ""),
-    ("Gain at the reset code, untrimmed", "trim", "untrimmed_gain_db", "dB", ""),
-    ("Code picked by trim", "trim", "trim_code", "", ""),
-    ("Test-path offset seen at the tester", "trim", "offset_seen_db", "dB", ""),
-    ("Test-path offset at the corner's own condition", "trim", "offset_seen_own_db", "dB", ""),
-    ("Gain after trim, 200 ohm across rfin", "trim_rin40", "trimmed_gain_db", "dB", "19 to 21"),
-    ("Same part trimmed from abs(S21) alone", "trim_rin40", "s21_only_trimmed_gain_db", "dB", ""),
+    ("Gain, code 31", "ac", "gain_top_db", "dB", "at least 22", "X"),
+    ("Gain, code 0", "ac", "gain_bottom_db", "dB", "at most 14", "X"),
+    ("Centre of the gain window", "ac", "centre_db", "dB", "", "X"),
+    ("Range of the gain window", "ac", "range_db", "dB", "", "X"),
+    ("Smallest step", "ac", "step_min_db", "dB", "at least 0.05", "X"),
+    ("Largest step", "ac", "step_max_db", "dB", "at most 1.0", "X"),
+    ("Largest drift of a code from 27 C, 1.8 V", "ac", "drift_max_db", "dB", "", "X"),
+    ("S11, 401 to 406 MHz, code 31", "ac", "s11_top_db", "dB", "at most -9", "X"),
+    ("S11, 401 to 406 MHz, code 0", "ac", "s11_bottom_db", "dB", "at most -9", "X"),
+    ("Noise figure, code 31, source at 290 K", "noise", "nf_top_db", "dB", "at most 7", "X"),
+    ("Noise bench on a 3 dB pad at 290 K", "noise_pad", "nf_pad3_db", "dB", "", "X"),
+    ("Input P1dB, code 31", "p1db", "ip1db_top_dbm", "dBm", "at least -30", "X"),
+    ("Largest gain expansion before compression", "p1db", "expansion_max_db", "dB", "", "X"),
+    ("Least out_buf sink current at -30 dBm", "p1db", "out_sink_min_ma", "mA", "", "X"),
+    ("Supply current, code 31", "supply", "idd_top_ma", "mA", "at most 4.0 (tt)", "X"),
+    ("ib_m2 over iref", "supply", "bias_m2_ratio", "", "", "X"),
+    ("ib_isb over iref", "supply", "bias_isb_ratio", "", "", "X"),
+    ("Output sink over its diode", "supply", "out_sink_ratio", "", "", "X"),
+    ("I(M8) over 4 I(M8r)", "supply", "m8_mirror_ratio", "", "", "X"),
+    ("Whole-circuit gain, code 31 written over SPI after the supply ramp", "chain", "gain_db", "dB", "at least 22", "X+R"),
+    ("Settling after a write of code 0 to 31, to 0.1 dB", "chain", "settle_after_step_us", "us", "", "X+R"),
+    ("Input-loop phase margin, input open", "stab", "pm_deg", "deg", "at least 45", "X"),
+    ("Least Re(Zin), 100 kHz to 10 GHz", "stab", "rezin_min_ohm", "ohm", "", "X"),
+    ("Gain after trim at 27 C, 1.8 V, read at the corner", "trim", "trimmed_gain_db", "dB", "19 to 21", "X"),
+    ("The same code at the tester's 27 C, 1.8 V", "trim", "tester_trimmed_gain_db", "dB", "", "X"),
+    ("Gain at the reset code, untrimmed", "trim", "untrimmed_gain_db", "dB", "", "X"),
+    ("Code picked by trim", "trim", "trim_code", "", "", "X"),
+    ("Test-path offset seen at the tester", "trim", "offset_seen_db", "dB", "", "X"),
+    ("Test-path offset at the corner's own condition", "trim", "offset_seen_own_db", "dB", "", "X"),
+    ("Gain after trim, 200 ohm across rfin", "trim_rin40", "trimmed_gain_db", "dB", "19 to 21", "X"),
+    ("Same part trimmed from abs(S21) alone", "trim_rin40", "s21_only_trimmed_gain_db", "dB", "", "X"),
+    ("Model gain error, worst of 32 codes", "model", "gain_error_db", "dB", "at most 0.5", "M-X"),
+    ("Model gain, code 31", "model", "model_gain_top_db", "dB", "", "M"),
+    ("Model gain, code 0", "model", "model_gain_bottom_db", "dB", "", "M"),
+    ("Model noise figure, code 31", "model", "model_nf_db", "dB", "", "M"),
+    ("Model S11, code 31", "model", "model_s11_top_db", "dB", "", "M"),
+    ("Model IP1dB, code 31, 40 cycles a level", "model", "model_ip1db_dbm", "dBm", "", "M"),
+    ("Transistors' IP1dB on the same staircase", "model", "transistor_ip1db_dbm", "dBm", "", "X"),
+    ("Register block testbench failures", "logic", "failures", "", "0", "R"),
+    ("Register block outputs unknown after reset", "logic", "reset_unknown_outputs", "", "0", "R"),
+    ("Register block setup slack, slow and fast", "flow", "setup_slack_ns", "ns", "at least 0", "P"),
+    ("Register block hold slack, slow and fast", "flow", "hold_slack_ns", "ns", "at least 0", "P"),
+    ("Register block route violations", "flow", "route_violations", "", "0", "P"),
+    ("Register block cell area", "flow", "area_um2", "um2", "", "P"),
 ]
+SOURCES = {
+    "X": "extracted core, other blocks as schematics",
+    "X+R": "the same, with the register block's RTL in Icarus (d_cosim)",
+    "M": "the Verilog-A model, fitted at the corner",
+    "M-X": "the model against the extracted core",
+    "R": "the register block's RTL in Icarus",
+    "P": "the register block routed by OpenROAD on sky130hd",
+}
 STAGES = [
     ("in_stage, V(o1)/V(rfin)", "in_stage"),
     ("isb, V(b1)/V(o1)", "isb"),
@@ -55,7 +76,7 @@ STAGES = [
     ("out_buf, V(out)/V(o2)", "out_buf"),
 ]
 # benches whose rows hold at tt alone, so the run has no other corner of them
-TT_ONLY = set()
+TT_ONLY = {"logic", "flow"}
 SHARES = ("remainder", "m7", "m8", "out_follower", "out_sink")
 
 
@@ -114,7 +135,7 @@ def compression(text):
 
 def collect(run):
     data = {}
-    benches = {bench for _, bench, *_ in ROWS} | {"ac", "noise"}
+    benches = {row[1] for row in ROWS} | {"ac", "noise"}
     for bench in benches:
         for corner in CORNERS:
             if bench in TT_ONLY and corner != "tt":
@@ -181,9 +202,9 @@ def table(header, lines):
 
 def write_rst(path, label, data, samples):
     lines = []
-    for title, bench, name, unit, limit in ROWS:
+    for title, bench, name, unit, limit, source in ROWS:
         cells = [number(value(data, bench, c, name)) for c in CORNERS]
-        lines.append([title, *cells, unit or "-", limit or "-"])
+        lines.append([title, *cells, unit or "-", limit or "-", source])
     stage_lines = []
     for title, stage in STAGES:
         cells = []
@@ -208,10 +229,13 @@ def write_rst(path, label, data, samples):
     text = [
         ".. Generated by doc/results.py from the logs of " + label + "; do not edit.",
         "",
-        "Every figure below is from the extracted core, with the bias, DAC, gain stage and output buffer as "
-        "schematics, made by " + label + ".",
+        "Every figure below was made by " + label + ". The last column gives its source:",
         "",
-        table(["Figure", *CORNERS, "Unit", "Specification"], lines),
+        *[f"- {key}: {text}" for key, text in SOURCES.items()],
+        "",
+        "The register block's figures have no analog corner, so they stand under tt.",
+        "",
+        table(["Figure", *CORNERS, "Unit", "Specification", "Source"], lines),
         "",
         "Stage gains at 403.5 MHz, code 0 / code 31, in dB:",
         "",
