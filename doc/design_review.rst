@@ -301,11 +301,86 @@ Findings of the second round
      - ac and noise benches on the extracted core
      - Held. S11 is -12.1 dB at ff_hot, NF 6.48 dB at ss_hot.
 
+Findings of the model and the control logic
+-------------------------------------------
+
+These came out of building the Verilog-A model, the register block and the chain bench that
+runs them together. Figures are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - i
+     - The gain peaks below the band. At tt, code 31 reads 37.9 dB near 50 MHz, 13.7 dB above
+       its in-band gain, and code 0 reads 31.0 dB near 25 MHz, 18.5 dB above (transistor sweep
+       of ``make model-records``, extracted core). M7's self-bias through R7 makes it a diode
+       below a few megahertz, and above that o2 sees the stage's full output resistance until
+       its capacitance takes over. A blocker at 25 to 60 MHz gets 14 to 18 dB more gain than
+       the wanted signal.
+     - integration
+     - None in this release, since no row covers it and reshaping the gain stage's low end
+       moves the gain law and its settling. The datasheet states it and plots it.
+     - ac bench's sweep at every corner; ``make model-records``
+     - Open.
+   * - j
+     - IP1dB depends on how long each level is held. At tt, code 31, 400 cycles a level give
+       about -26.1 dBm, against -25.7 dBm from the p1db bench (60 cycles) and -25.3 dBm from
+       the model bench's staircase (40 cycles). The input stage keeps compressing after
+       150 ns.
+     - margin
+     - None. About 4 dB stays over the limit of -30 dBm. The model's limiters have no memory,
+       which its documentation states.
+     - a scratch deck with 400 cycles a level, not committed
+     - Open as a margin.
+   * - k
+     - With the code loaded through the register block, the chain bench's second run read
+       12.34 dB after the code step, because d_cosim's Icarus session can't be restarted by
+       ``reset``.
+     - blocks function
+     - The chain bench is one transient with three SPI frames
+       (doc/failures/cosim-restart.rst).
+     - chain bench, every corner
+     - Fixed.
+   * - l
+     - sdo is driven low whenever the block is not reading, so it can't share the
+       microcontroller's data-in line with another SPI device.
+     - integration
+     - None in the block. The datasheet asks for a line of its own or a three-state driver in
+       the pad ring.
+     - datasheet
+     - Open, stated.
+   * - m
+     - After a write the five code bits reach the DAC up to 0.33 ns apart at the slow corner
+       (0.09 ns at fast), and code[4], the only flop that resets to 1, comes last. A write
+       from 15 to 16 can show code 0 for about 0.3 ns.
+     - minor
+     - None. The glitch is far shorter than the DAC's settling (0.2 to 0.4 us), but it was not
+       simulated, because the chain bench runs the RTL with zero delay.
+     - not run
+     - Open, not simulated.
+   * - n
+     - The constraints assume that rst_n and cs_n move only while sclk is idle. A reset
+       released while the microcontroller clocks the bus could corrupt the frame in progress.
+     - minor
+     - None in the block. The datasheet says to release rst_n with the bus idle.
+     - flow's constraints
+     - Open, stated.
+
 What was not run
 ----------------
 
-The Verilog-A model, the control logic and its flow are not built, so no row judges them.
-Mismatch is run in CI at tt only. At ss_hot and ff_cold it was run once, outside CI, for the
-ac and trim benches. The core's own mirror ratios (M4 to M4r and M4l, M2 and M6 to their
-diodes) are read on the schematic only. The expansion with a long dwell was read from a
-scratch copy of the p1db deck and not from a committed bench.
+Mismatch is run in CI at tt only. At the other four corners it was run once, outside CI, for
+the ac and trim benches (``make mismatch``, recorded in doc/crossings.rst). The model bench was
+not run under mismatch or at the crossings. The core's own mirror ratios (M4 to M4r and M4l,
+M2 and M6 to their diodes) are read on the schematic only. The expansion with a long dwell was
+read from a scratch copy of the p1db deck and not from a committed bench. The register block
+was simulated as RTL only: no gate-level simulation of the routed netlist was run, and its
+routed layout was not compared with its netlist, since the flow's ``make lvs`` fails as
+installed.
