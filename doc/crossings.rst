@@ -1,5 +1,5 @@
 Crossings and mismatch at the corners
-====================================
+=====================================
 
 The sign-off corners pair slow devices with high poly resistance and fast ones with low, and
 mismatch runs at tt only. Before the corners were taken as closed we ran each block's shortest
