@@ -4,7 +4,7 @@ mitvga datasheet
 mitvga is an inductorless variable-gain LNA for the 401 to 406 MHz MedRadio band in SKY130,
 the receive input of an implant microcontroller. It takes a 50 ohm antenna at ``rfin`` and
 drives the on-chip mixer (0.5 pF parallel 5 kohm) at ``out``. A 5-bit code sets the gain from
-about 12 to about 24 dB in steps of at most 0.92 dB, and production test trims the code to
+about 12 to about 24 dB in steps under 1 dB, and production test trims the code to
 20 dB through the test output ``tout``. The microcontroller writes the code and the test mode
 over SPI into a small register block, mitvga_ctrl. Gain means V(out) over V(rfin) at
 403.5 MHz throughout.
