@@ -40,8 +40,8 @@ gate (``a_5``, ``tau_g5``) to b1, against its own output, with ``c_b1`` at b1.
 
 Gain stage. The DAC's law gives the stage current for code k,
 I = mirror i_unit (pedestal + k), scaled by iref's current against its value at the fit.
-The stage's gm follows that current as gm = gm_ref (I / i_ref)^alpha, the law that the plan's
-step budget assumes. A share of gm sits on M7's gate, which is AC coupled from b1 (``c_7``)
+The stage's gm follows that current as gm = gm_ref (I / i_ref)^alpha, the law behind the
+datasheet's bound on the step. A share of gm sits on M7's gate, which is AC coupled from b1 (``c_7``)
 and fed back from o2 through R7 (``g_r7``). The rest sits on M8's gate (``c_8``, ``g_r8``) and
 reaches o2 through the pole at the cascode's source (``tau_8``, which falls as 1/I). o2 carries
 the output conductance, which grows with I, its capacitance and the series RC of the load

@@ -11,7 +11,7 @@ Cause
   the law of a single device. The law's curvature was wrong for the range the DAC spans.
 
 Fix
-  gm = gm_ref (I / I_ref)^alpha, the power law that the plan's step budget uses, with the
+  gm = gm_ref (I / I_ref)^alpha, the power law behind the bound on the step, with the
   pole at n8 as before. On the same data it stays within 0.13 dB at code 0 and 0.05 dB
   elsewhere (alpha 0.87 at tt), and the model bench's worst code is 0.14 to 0.18 dB at the
   five corners.
