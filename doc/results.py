@@ -135,18 +135,19 @@ def compression(text):
 
 def collect(run):
     data = {}
-    benches = {row[1] for row in ROWS} | {"ac", "noise"}
+    logs = {}
+    benches = {row[1] for row in ROWS} | {"ac", "noise", "p1db"}
     for bench in benches:
         for corner in CORNERS:
             if bench in TT_ONLY and corner != "tt":
                 data[(bench, corner)] = None
                 continue
-            data[(bench, corner)] = figures(log_of(run, bench, corner))
-    gains = {corner: code_gains(log_of(run, "ac", corner)) for corner in CORNERS}
-    data["compression"] = {corner: compression(log_of(run, "p1db", corner)) for corner in CORNERS}
-    data["band_ac"] = {corner: band(log_of(run, "ac", corner), 2) for corner in CORNERS}
-    data["band_noise"] = {corner: band(log_of(run, "noise", corner), 1) for corner in CORNERS}
-    data["trim"] = {corner: figures(log_of(run, "trim", corner))["trimmed_gain_db"] for corner in CORNERS}
+            logs[(bench, corner)] = log_of(run, bench, corner)
+            data[(bench, corner)] = figures(logs[(bench, corner)])
+    gains = {corner: code_gains(logs[("ac", corner)]) for corner in CORNERS}
+    data["compression"] = {corner: compression(logs[("p1db", corner)]) for corner in CORNERS}
+    data["band_ac"] = {corner: band(logs[("ac", corner)], 2) for corner in CORNERS}
+    data["band_noise"] = {corner: band(logs[("noise", corner)], 1) for corner in CORNERS}
     samples = {}
     for bench in ("ac", "trim"):
         for folder in sorted(glob.glob(os.path.join(run, "spec", bench, "tt_sample_*"))):
@@ -305,7 +306,8 @@ def plot(folder, label, gains, data, samples, mismatch=None, mismatch_label=None
     plt.close(figure)
 
     figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    axis.plot(range(len(CORNERS)), [data["trim"][c] for c in CORNERS], "o", label="nominal")
+    nominal = [value(data, "trim", c, "trimmed_gain_db") for c in CORNERS]
+    axis.plot(range(len(CORNERS)), nominal, "o", label="nominal")
     seeds = [s["trimmed_gain_db"] for s in samples.get("trim", [])]
     axis.plot([0] * len(seeds), seeds, "x", color="tab:orange", label=f"{len(seeds)} mismatch seeds")
     for corner, values in (mismatch or {}).items():
