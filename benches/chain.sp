@@ -5,12 +5,13 @@ mitvga whole-circuit transient from the supply ramp, with the gain code loaded t
 * One transient, since the Icarus simulation inside d_cosim can't be restarted by reset. The
 * supply ramps with the register block in reset, frame A writes code 31 and the tone starts
 * at 4 us, so the gain is read with the bias settled. Frame B then writes code 0 and frame C
-* writes code 31 again, whose last rising edge of sclk is t_step.
+* writes code 31 again, whose last rising edge of sclk is t_write_c.
 .param ramp=1u
 .param t_reset=1.2u
 .param t_a=1.525u
 .param t_b=3.225u
 .param t_c=4.925u
+.csparam t_write_c={t_c+1.5255u}
 .param settle=4u
 .param tone={sqrt(8*50*1e-3*10**(-50/10))}
 
@@ -65,7 +66,7 @@ let period = 1/403.5e6
 let w0 = 2*pi*403.5e6
 let t_read = 4u + 80*period
 let t_from = t_read - 40*period
-let t_step = 4.925u + 1.5255u + 5n
+let t_step = t_write_c + 5n
 let windows = 60
 let t_end = t_step + windows*10*period + 10n
 tran 20p $&t_end 0 50p
