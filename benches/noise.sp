@@ -27,7 +27,7 @@ cmix out 0 0.5p
 ctester tout tester 10n
 rtester tester 0 50 noisy=0
 
-xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 mitvga
+xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 vdd 0 mitvga
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ rtester tester 0 50
 vprobe o1 fb dc 0 ac 1
 iprobe 0 o1 dc 0 ac 0
 
-xdut rfin out tout code0 code1 code2 code3 code4 test_en iref o1 fb vdd 0 mitvga_open
+xdut rfin out tout code0 code1 code2 code3 code4 test_en iref o1 fb vdd 0 vdd 0 mitvga_open
 
 .control
 set num_threads=1

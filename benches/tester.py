@@ -44,7 +44,7 @@ rport2 port2 0 50
 rmix out 0 5k
 cmix out 0 0.5p
 
-xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 mitvga
+xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 vdd 0 mitvga
 """
 
 CONTROL = """\

@@ -1,6 +1,6 @@
 * mitvga output buffer: normal follower into out, test follower behind it into tout
 
-.subckt out_buf o2 out tout test_en ib_out vdd vss
+.subckt out_buf o2 out tout test_en ib_out vdd vss vddt vsst
 
 * AC coupling from o2
 * The followers are AC coupled because o2 sits near 1.0 V at ss_cold, where a
@@ -68,9 +68,9 @@ XRTG test_bias test_gate vss sky130_fd_pr__res_high_po_0p35 l=36
 * Into the tester's 50 ohm the gain is gm R / (1 + gm R). With gm R near 5 rather
 * than 2 it moves less than half as much with gm, which falls at ss and 85 C.
 * gm 133 mS at 12.7 mA, gm/ID 10.5, L 0.2
-XFT vdd test_gate tout tout sky130_fd_pr__nfet_01v8 w=600 l=0.2 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
+XFT vddt test_gate tout tout sky130_fd_pr__nfet_01v8 w=600 l=0.2 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
 * 252:1 of XD2 (21 x XSN), 12.7 mA in test mode, L 0.5
-XST tout test_sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1890 l=0.5 nf=1260 ad=274.05 as=274.485 pd=2255.4 ps=2258.98
+XST tout test_sink_gate vsst vss sky130_fd_pr__nfet_01v8 w=1890 l=0.5 nf=1260 ad=274.05 as=274.485 pd=2255.4 ps=2258.98
 * keeper, under 1 uA, holds tout low in normal mode
 XKT tout ib_out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -233,7 +233,7 @@ def gain_stage_deck(header, netlist, root, loads):
         "xgv b1 o2 vg8 vg8c vddgv 0 gv_stage",
         "vdddac vdddac 0 {vdd}",
         "xdac code0 code1 code2 code3 code4 ib_dac vg8 vg8c vdddac 0 dac",
-        "xout o2 out tout test_en ib_out vdd 0 out_buf",
+        "xout o2 out tout test_en ib_out vdd 0 vdd 0 out_buf",
         *load_lines(loads, ["b1", "o2", "out", "tout", "vg8", "vg8c", "ib_out", "ib_dac"]),
         MIXER_LINES,
     ]
@@ -346,7 +346,7 @@ def buffer_deck(header, netlist, root, loads):
         "iout 0 out dc 0 ac {inject_out}",
         "itout 0 tout dc 0 ac {inject_tout}",
         "vddbuf vddbuf 0 {vdd}",
-        "xout o2 out tout test_en ib_out vddbuf 0 out_buf",
+        "xout o2 out tout test_en ib_out vddbuf 0 vddbuf 0 out_buf",
         *load_lines(loads, ["o2", "out", "tout", "ib_out"]),
         MIXER_LINES,
     ]
@@ -425,13 +425,13 @@ def sweep(found, tag, code, width):
 
 
 # whole circuit, as transistors or as the model, over the codes
-DUT = "{prefix}dut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 {subckt}"
+DUT = "{prefix}dut rfin out tout code0 code1 code2 code3 code4 test_en iref {supplies} {subckt}"
 
 
 def transistor_lines(header, netlist, root):
     extra = [os.path.join(root, "cells", "core.spice")] if needs_core_level(netlist) else []
     extra.append(os.path.join(root, "cells", "mitvga.spice"))
-    return includes(header, netlist, extra) + [DUT.format(prefix="x", subckt="mitvga")]
+    return includes(header, netlist, extra) + [DUT.format(prefix="x", supplies="vdd 0 vdd 0", subckt="mitvga")]
 
 
 CONDITION = re.compile(r"^\s*(\.temp\s|\.param\s+vdd\s*=)", re.IGNORECASE)
@@ -446,7 +446,7 @@ def model_lines(header, card):
         raise ModelError(f"no model header: {error}") from None
     if len(condition) != 2:
         raise ModelError(f"model header has {len(condition)} temperature and supply lines, not two")
-    return condition + [card, DUT.format(prefix="n", subckt="mitvga_fit")]
+    return condition + [card, DUT.format(prefix="n", supplies="vdd 0", subckt="mitvga_fit")]
 
 
 def osdi_lines(osdi):
@@ -623,7 +623,7 @@ def gain_stage_transient_deck(header, netlist, root, loads, amplitudes, control_
               *bias_ends({"ib_out", "ib_dac"}),
               "xgv b1 o2 vg8 vg8c vdd 0 gv_stage",
               "xdac code0 code1 code2 code3 code4 ib_dac vg8 vg8c vdd 0 dac",
-              "xout o2 out tout test_en ib_out vdd 0 out_buf",
+              "xout o2 out tout test_en ib_out vdd 0 vdd 0 out_buf",
               *load_lines(loads, ["b1", "o2", "out", "tout", "vg8", "vg8c", "ib_out", "ib_dac"]),
               MIXER_LINES]
     lines += control(control_lines)
@@ -640,7 +640,7 @@ def buffer_transient_deck(header, netlist, root, loads, amplitudes, control_line
               f"bo2 o2 0 v=1.0+v(vlevel)*sin(2*pi*{F0}*time)",
               "xbias iref ib_m2 ib_rep ib_isb ib_out ib_dac vdd 0 bias",
               *bias_ends({"ib_out"}),
-              "xout o2 out tout test_en ib_out vdd 0 out_buf",
+              "xout o2 out tout test_en ib_out vdd 0 vdd 0 out_buf",
               *load_lines(loads, ["o2", "out", "tout", "ib_out"]),
               MIXER_LINES]
     lines += control(control_lines)
