@@ -66,18 +66,32 @@ Verification
 
 The testbench (benches/logic/tb_mitvga_ctrl.sv, run by benches/logic/run_logic.py with
 iverilog and vvp) checks the block against its own model of the register map. It sends a
-directed set of frames, then random writes, reads, short frames and resets with a fixed seed
-until 4000 transactions have run. After every transaction it compares code and test_en with
-the model, and it compares every sdo bit of every frame, which must be zero outside the data
-byte of a read. It also counts the code's changes in each frame, checks that the code has
-not moved just before the 16th rising edge, and flags any change of sdo while sclk is high.
+directed set of frames, then random writes, reads, short frames, long frames, frames broken
+by cs_n pulses and resets with a fixed seed until 4000 transactions have run. Long frames
+hold 17 to 40 bits under one cs_n, and many carry a second whole word after the first. A
+cs_n pulse of 12.5 ns, a quarter period after a falling edge, starts a new frame. The model
+takes the first 16 bits of each frame and ignores the rest. The code and test_en are compared
+with the model 1 ns after every rising edge of sclk, so a write that lands on any edge but the
+16th is caught where it happens, and every sdo bit is compared too, which must be zero
+outside the data byte of a read. The testbench also counts the code's changes in each burst
+against the model's, and flags any change of sdo while sclk is high.
 
 Before any of this, the reset test holds rst_n low with every flop unknown and sclk, cs_n
 and sdi unknown, then idles the bus and releases reset. Every output bit that is x or z
 while reset is held or just after it is released is counted.
 
-A planted fault (tests/faults/ctrl_write_falling_edge.patch) loads GAIN and MODE on the
-falling edge of sclk. The testbench reports 737 failures with it.
+Two faults are planted as patches on a copy of the block, and the testbench must fail each:
+
+======================================== ============================================ ========
+Patch                                    Bug                                          Failures
+======================================== ============================================ ========
+tests/faults/ctrl_write_falling_edge     GAIN and MODE load on the falling edge       1484
+tests/faults/ctrl_bit_count_wraps        the bit counter wraps after 16 bits, so a    6238
+                                         second word under one cs_n writes
+======================================== ============================================ ========
+
+The failure counts are from ``benches/logic/run_logic.py --root`` on patched copies
+(2026-12-24).
 
 The stock OpenROAD flow (flow/run_flow.py, flow/config.mk, flow/constraint.sdc) takes the
 block through synthesis (Yosys's read_slang) to a routed layout on sky130hd.

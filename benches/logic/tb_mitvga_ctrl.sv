@@ -24,6 +24,8 @@ module tb_mitvga_ctrl;
     int writes = 0;
     int reads = 0;
     int short_frames = 0;
+    int long_frames = 0;
+    int pulsed_frames = 0;
     int resets = 0;
     int seed = 20261224;
     int count = 4000;
@@ -78,29 +80,58 @@ module tb_mitvga_ctrl;
 
     // SPI master, mode 0
     // Bits are driven half a period before each rising edge and sdo is read
-    // at the edge, as a microcontroller samples it.
-    task automatic frame(input logic [15:0] word, input int bits, output logic [7:0] received,
-                         input logic expect_read, input logic [7:0] expected);
-        logic [4:0] code_before;
-        received = 8'h00;
-        code_before = code;
+    // at the edge, as a microcontroller samples it. A burst is up to 40 bits
+    // under one cs_n, which may be pulsed high before bit pulse_a or pulse_b
+    // (-1 for none) to start a new frame. The model takes the first 16 bits of
+    // each frame and ignores the rest, and the code is compared after every
+    // rising edge, so a write that lands on any other edge is caught there.
+    localparam int BURST_BITS = 40;
+
+    int gain_moves = 0;
+
+    task automatic burst(input logic [BURST_BITS-1:0] stream, input int bits,
+                         input int pulse_a, input int pulse_b);
+        logic [15:0] word;
+        logic [7:0]  expected;
+        logic        expect_sdo;
+        int          position;
+
+        word = '0;
+        expected = 8'h00;
+        position = 0;
+        gain_moves = 0;
         cs_n = 1'b0;
         for (int i = 0; i < bits; i++) begin
-            sdi = word[15 - i];
-            #(HALF_PERIOD);
-            if (i == 15 && code !== code_before)
-                fail($sformatf("code moved before the 16th rising edge (%b to %b)", code_before, code));
-            sclk = 1'b1;
-            if (i >= 8) begin
-                received[15 - i] = sdo;
-                if (sdo !== (expect_read ? expected[15 - i] : 1'b0))
-                    fail($sformatf("sdo at frame bit %0d is %b, expected %b", 15 - i, sdo,
-                                   expect_read ? expected[15 - i] : 1'b0));
-            end else if (sdo !== 1'b0) begin
-                fail($sformatf("sdo at frame bit %0d is %b, expected 0", 15 - i, sdo));
+            if (i > 0 && (i == pulse_a || i == pulse_b)) begin
+                #(HALF_PERIOD / 4) cs_n = 1'b1;
+                #(HALF_PERIOD / 4) cs_n = 1'b0;
+                position = 0;
+                word = '0;
             end
+            sdi = stream[BURST_BITS - 1 - i];
+            if (position < 16)
+                word[15 - position] = sdi;
+            if (position == 8)
+                expected = model_read(word[14:8]);
             #(HALF_PERIOD);
+            sclk = 1'b1;
+            expect_sdo = (position >= 8 && position < 16 && word[15]) ? expected[15 - position] : 1'b0;
+            if (sdo !== expect_sdo)
+                fail($sformatf("sdo at bit %0d of a frame is %b, expected %b", position, sdo, expect_sdo));
+            if (position == 15 && !word[15]) begin
+                logic [4:0] gain_before;
+                gain_before = model_gain;
+                model_write(word[14:8], word[7:0]);
+                if (model_gain != gain_before)
+                    gain_moves++;
+            end
+            #1;
+            if (code !== model_gain || test_en !== model_mode)
+                fail($sformatf("bit %0d of a frame: code %b test_en %b, expected %b %b", position,
+                               code, test_en, model_gain, model_mode));
+            #(HALF_PERIOD - 1);
             sclk = 1'b0;
+            position++;
         end
         sdi = 1'b0;
         #(HALF_PERIOD);
@@ -108,40 +139,45 @@ module tb_mitvga_ctrl;
         #(HALF_PERIOD);
     endtask
 
-    task automatic write(input logic [6:0] addr, input logic [7:0] data);
-        logic [7:0] ignored;
-        logic [4:0] gain_before;
-        gain_before = model_gain;
+    // one burst, the code's changes counted against the model's
+    task automatic checked_burst(input logic [BURST_BITS-1:0] stream, input int bits,
+                                 input int pulse_a, input int pulse_b, input string what);
         code_changes = 0;
-        frame({1'b0, addr, data}, 16, ignored, 1'b0, 8'h00);
-        model_write(addr, data);
-        if (code_changes != (model_gain != gain_before ? 1 : 0))
-            fail($sformatf("write to %h: code changed %0d times", addr, code_changes));
-        check_outputs($sformatf("after write %h <= %h", addr, data));
-        writes++;
+        burst(stream, bits, pulse_a, pulse_b);
+        if (code_changes != gain_moves)
+            fail($sformatf("%s: code changed %0d times, expected %0d", what, code_changes, gain_moves));
+        check_outputs($sformatf("after %s", what));
         transactions++;
+    endtask
+
+    task automatic write(input logic [6:0] addr, input logic [7:0] data);
+        checked_burst({1'b0, addr, data, 24'h000000}, 16, -1, -1,
+                      $sformatf("write %h <= %h", addr, data));
+        writes++;
     endtask
 
     task automatic read(input logic [6:0] addr, input logic [7:0] filler);
-        logic [7:0] received;
-        code_changes = 0;
-        frame({1'b1, addr, filler}, 16, received, 1'b1, model_read(addr));
-        if (code_changes != 0)
-            fail($sformatf("read of %h changed the code", addr));
-        check_outputs($sformatf("after read %h", addr));
+        checked_burst({1'b1, addr, filler, 24'h000000}, 16, -1, -1, $sformatf("read %h", addr));
         reads++;
-        transactions++;
     endtask
 
     task automatic short_frame(input logic [15:0] word, input int bits);
-        logic [7:0] ignored;
-        code_changes = 0;
-        frame(word, bits, ignored, word[15], model_read(word[14:8]));
-        if (code_changes != 0)
-            fail($sformatf("frame cut after %0d bits changed the code", bits));
-        check_outputs($sformatf("after a frame of %0d bits", bits));
+        checked_burst({word, 24'h000000}, bits, -1, -1, $sformatf("a frame of %0d bits", bits));
         short_frames++;
-        transactions++;
+    endtask
+
+    // Bits 17 to 40 of a frame must change nothing, even where they hold a
+    // second whole word.
+    task automatic long_frame(input logic [BURST_BITS-1:0] stream, input int bits);
+        checked_burst(stream, bits, -1, -1, $sformatf("a frame of %0d bits", bits));
+        long_frames++;
+    endtask
+
+    task automatic pulsed_frame(input logic [BURST_BITS-1:0] stream, input int bits,
+                                input int pulse_a, input int pulse_b);
+        checked_burst(stream, bits, pulse_a, pulse_b,
+                      $sformatf("%0d bits with cs_n pulsed before bits %0d and %0d", bits, pulse_a, pulse_b));
+        pulsed_frames++;
     endtask
 
     // Reset lands in the middle of a frame when bits is above zero.
@@ -168,6 +204,18 @@ module tb_mitvga_ctrl;
         if (choice < 3) return 7'h00;
         if (choice < 6) return 7'h01;
         return 7'($random(seed));
+    endfunction
+
+    // Words of the register map back to back, so a second word would often write.
+    function automatic logic [BURST_BITS-1:0] random_stream();
+        logic [BURST_BITS-1:0] stream;
+        stream = {1'($random(seed)), pick_addr(), 8'($random(seed)),
+                  1'($random(seed)), pick_addr(), 8'($random(seed)), 8'($random(seed))};
+        if ($unsigned($random(seed)) % 2) begin
+            stream[BURST_BITS-1] = 1'b0;
+            stream[BURST_BITS-17] = 1'b0;
+        end
+        return stream;
     endfunction
 
     // reset test
@@ -203,6 +251,8 @@ module tb_mitvga_ctrl;
         logic [7:0] data;
         int kind;
         int bits;
+        int first;
+        int second;
 
         $timeformat(-9, 0, " ns", 0);
         void'($value$plusargs("seed=%d", seed));
@@ -235,6 +285,20 @@ module tb_mitvga_ctrl;
         short_frame({1'b0, 7'h00, 8'h05}, 1);
         short_frame({1'b1, 7'h00, 8'h00}, 12);
         read(7'h00, 8'h00);
+
+        // long frames, two words under one cs_n, and cs_n pulses
+        write(7'h00, 8'h04);
+        long_frame({1'b0, 7'h00, 8'h04, 1'b0, 7'h00, 8'h1b, 8'h00}, 32);
+        long_frame({1'b0, 7'h00, 8'h09, 1'b0, 7'h00, 8'h15, 8'h00}, 40);
+        long_frame({1'b0, 7'h01, 8'h00, 1'b0, 7'h01, 8'h01, 8'h00}, 32);
+        long_frame({1'b1, 7'h00, 8'h00, 1'b0, 7'h00, 8'h1e, 8'h00}, 32);
+        long_frame({1'b0, 7'h00, 8'h11, 24'hffffff}, 17);
+        read(7'h00, 8'h00);
+        pulsed_frame({1'b0, 7'h00, 8'h05, 1'b0, 7'h00, 8'h06, 8'h00}, 32, 16, -1);
+        pulsed_frame({1'b0, 7'h00, 8'h07, 1'b0, 7'h00, 8'h08, 8'h00}, 32, 12, -1);
+        pulsed_frame({1'b1, 7'h00, 8'h00, 1'b1, 7'h01, 8'h00, 8'h00}, 32, 16, -1);
+        pulsed_frame({1'b0, 7'h00, 8'h0a, 1'b0, 7'h00, 8'h0b, 8'h00}, 40, 8, 24);
+        read(7'h00, 8'h00);
         reset_pulse({1'b0, 7'h00, 8'h03}, 15);
         read(7'h00, 8'h00);
         read(7'h01, 8'h00);
@@ -243,13 +307,21 @@ module tb_mitvga_ctrl;
         while (transactions < count) begin
             kind = $unsigned($random(seed)) % 100;
             data = 8'($random(seed));
-            if (kind < 40) begin
+            if (kind < 30) begin
                 write(pick_addr(), data);
-            end else if (kind < 80) begin
+            end else if (kind < 60) begin
                 read(pick_addr(), data);
-            end else if (kind < 96) begin
+            end else if (kind < 72) begin
                 bits = 1 + $unsigned($random(seed)) % 15;
                 short_frame({1'($random(seed)), pick_addr(), data}, bits);
+            end else if (kind < 84) begin
+                bits = 17 + $unsigned($random(seed)) % 24;
+                long_frame(random_stream(), bits);
+            end else if (kind < 96) begin
+                bits = 17 + $unsigned($random(seed)) % 24;
+                first = 1 + $unsigned($random(seed)) % (bits - 1);
+                second = ($unsigned($random(seed)) % 2) ? 1 + $unsigned($random(seed)) % (bits - 1) : -1;
+                pulsed_frame(random_stream(), bits, first, second);
             end else begin
                 bits = $unsigned($random(seed)) % 16;
                 reset_pulse({1'($random(seed)), pick_addr(), data}, bits);
@@ -260,6 +332,8 @@ module tb_mitvga_ctrl;
         $display("writes = %0d", writes);
         $display("reads = %0d", reads);
         $display("short_frames = %0d", short_frames);
+        $display("long_frames = %0d", long_frames);
+        $display("pulsed_frames = %0d", pulsed_frames);
         $display("resets = %0d", resets);
         $display("failures = %0d", failures);
         $display("reset_unknown_outputs = %0d", reset_unknown_outputs);
