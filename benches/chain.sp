@@ -62,6 +62,7 @@ xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 vdd 0 mitvga
 
 .control
 set num_threads=1
+.include measure/tone.sp
 let period = 1/403.5e6
 let w0 = 2*pi*403.5e6
 let t_read = 4u + 80*period
@@ -102,26 +103,16 @@ let dt = time[1] - time[0]
 * gain over the last 40 of 80 cycles after the tone starts
 let a = floor(t_from/dt)
 let b = floor(t_read/dt)
-let o_i = mean(vo[a,b]*sw[a,b]) - mean(vo[a,b])*mean(sw[a,b])
-let o_q = mean(vo[a,b]*cw[a,b]) - mean(vo[a,b])*mean(cw[a,b])
-let i_i = mean(vi[a,b]*sw[a,b]) - mean(vi[a,b])*mean(sw[a,b])
-let i_q = mean(vi[a,b]*cw[a,b]) - mean(vi[a,b])*mean(cw[a,b])
-let gain = db(sqrt(o_i^2 + o_q^2)/sqrt(i_i^2 + i_q^2))
+let gain = tone_gain_db(vo[a,b], vi[a,b], sw[a,b], cw[a,b])
 echo "gain_db = $&gain"
 
 * gain in windows of 10 cycles after the write of code 31
-* A window holds a whole number of cycles only to within one sample, so each
-* product has its window mean taken out, or the DC at out leaks into the result.
 let window_gain = vector(windows)
 let k = 0
 while k < windows
   let a = floor((t_step + k*10*period)/dt)
   let b = floor((t_step + (k + 1)*10*period)/dt)
-  let o_i = mean(vo[a,b]*sw[a,b]) - mean(vo[a,b])*mean(sw[a,b])
-  let o_q = mean(vo[a,b]*cw[a,b]) - mean(vo[a,b])*mean(cw[a,b])
-  let i_i = mean(vi[a,b]*sw[a,b]) - mean(vi[a,b])*mean(sw[a,b])
-  let i_q = mean(vi[a,b]*cw[a,b]) - mean(vi[a,b])*mean(cw[a,b])
-  let window_gain[k] = db(sqrt(o_i^2 + o_q^2)/sqrt(i_i^2 + i_q^2))
+  let window_gain[k] = tone_gain_db(vo[a,b], vi[a,b], sw[a,b], cw[a,b])
   let k = k + 1
 end
 let final = window_gain[windows - 1]
