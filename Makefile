@@ -4,7 +4,7 @@ KINDS := nfet pfet
 TABLES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/tables/$(k)_$(c).csv))
 BENCHES := ac noise noise_pad p1db supply chain stab trim trim_rin40 model
 
-.PHONY: all tables sizes layout cosim layout-png model model-records test sim signoff ci offset results clean crossings mismatch logic flow flow-png
+.PHONY: all tables sizes layout cosim layout-png model model-records test sim signoff ci offset results clean mismatch logic flow flow-png
 JOBS ?= $(shell nproc)
 RUN_LABEL ?= the sign-off run of $(shell date +%F) (signoff run signoff/mitvga.toml)
 
@@ -69,6 +69,7 @@ sim: layout cosim
 signoff: layout cosim
 	signoff run signoff/mitvga.toml
 	signoff run signoff/core.toml
+	signoff run signoff/crossings.toml
 
 ci:
 	$(MAKE) layout
@@ -91,10 +92,7 @@ results:
 	$(PYTHON) doc/results.py --label "$(RUN_LABEL)" \
 	  $(if $(wildcard build/mismatch/trim.*),--mismatch build/mismatch --mismatch-label "$(MISMATCH_LABEL)")
 
-# outside CI: each block's shortest bench at the crossings, and mismatch at the extreme corners
-crossings: layout
-	$(PYTHON) benches/crossings.py --out build/crossings --extracted build/extracted/core_folded.spice
-
+# outside CI: mismatch at the extreme corners
 # outside CI: gain against input power and frequency from the model fitted at tt
 model-records: layout model
 	$(PYTHON) model/records.py

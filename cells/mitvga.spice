@@ -3,22 +3,10 @@
 * fb is M1's gate, brought out so the stability bench can break the input loop there
 .subckt mitvga_open rfin out tout code0 code1 code2 code3 code4 test_en iref o1 fb vdd vss vddt vsst
 xbias iref ib_m2 ib_rep ib_isb ib_out ib_dac vdd vss bias
-xcore rfin o1 fb b1 ib_m2 ib_rep ib_isb vdd_rf vss core
-xgv b1 o2 vg8 vg8c vdd_rf vss gv_stage
+xcore rfin o1 fb b1 ib_m2 ib_rep ib_isb vdd vss core
+xgv b1 o2 vg8 vg8c vdd vss gv_stage
 xdac code0 code1 code2 code3 code4 ib_dac vg8 vg8c vdd vss dac
 xout o2 out tout test_en ib_out vdd vss vddt vsst out_buf
-
-* supply filter for the core and the gain stage
-* The core's x and b1 levels hang from vss-referenced gate bias, so the filter's drop
-* reaches only o1 and o2, which have room for it.
-xrf1 vdd vdd_rf vss sky130_fd_pr__res_high_po_5p73 l=2
-xrf2 vdd vdd_rf vss sky130_fd_pr__res_high_po_5p73 l=2
-xrf3 vdd vdd_rf vss sky130_fd_pr__res_high_po_5p73 l=2
-xrf4 vdd vdd_rf vss sky130_fd_pr__res_high_po_5p73 l=2
-xcf1 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf3 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf4 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated bond pad and ESD clamp at rfin
 cpad_rfin rfin vss 0.5p

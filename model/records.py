@@ -11,14 +11,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 import bench  # noqa: E402
 import blocks  # noqa: E402
 import fit  # noqa: E402
 from blocks import ModelError  # noqa: E402
 from compression import compression_point, read_waveforms, step_amplitudes  # noqa: E402
 from corners import header as corner_header, write_spiceinit  # noqa: E402
-from crossings import netlist as leaf_netlist  # noqa: E402
+from corners import netlist as leaf_netlist  # noqa: E402
 
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "core_folded.spice")
 POWER_CODES = (0, 16, 31)

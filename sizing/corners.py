@@ -3,24 +3,15 @@
 import os
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEAF_CELLS = ("bias", "in_stage", "isb", "gv_stage", "dac", "out_buf")
+
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
     "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -20, "res": "high", "cap": "high"},
     "ff_hot": {"process": "ff", "vdd": 1.89, "temp": 85, "res": "low", "cap": "low"},
     "ss_hot": {"process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high"},
     "ff_cold": {"process": "ff", "vdd": 1.71, "temp": -20, "res": "low", "cap": "low"},
-}
-
-# Crossings run outside the sign-off: process against supply and temperature, and the
-# passives against each other, which the sign-off corners always pair.
-CROSSINGS = {
-    "sf": {"process": "sf", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
-    "fs": {"process": "fs", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
-    "ff_hot_low_supply": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
-    "ss_hot_high_supply": {"process": "ss", "vdd": 1.89, "temp": 85, "res": "high", "cap": "high"},
-    "tt_res_high_cap_low": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "low"},
-    "ss_hot_res_high_cap_low": {"process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "low"},
-    "tt_res_low_cap_high": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "high"},
 }
 
 # iref: 10 uA at 27 C, 70 % proportional to absolute temperature and 30 % constant
@@ -45,6 +36,20 @@ def write_spiceinit(folder):
     return folder
 
 
+def netlist(extracted=None):
+    """The leaf cells, with the extracted core in place of in_stage and isb when one is given."""
+    parts = []
+    for cell in LEAF_CELLS:
+        if extracted and cell in ("in_stage", "isb"):
+            continue
+        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+            parts.append(handle.read())
+    if extracted:
+        with open(extracted) as handle:
+            parts.append(handle.read())
+    return "\n".join(parts) + "\n"
+
+
 def pdk_combined():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -56,8 +61,8 @@ def pdk_combined():
 
 
 def header(corner, seed=None):
-    """Model lines for one corner or crossing, the same set that the sign-off runs load."""
-    c = CORNERS.get(corner) or CROSSINGS.get(corner)
+    """Model lines for one corner, the same set that the sign-off runs load."""
+    c = CORNERS.get(corner)
     if c is None:
         raise KeyError(f"unknown corner {corner!r}")
     base = pdk_combined()

@@ -10,8 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import tester  # noqa: E402
-from corners import header, write_spiceinit  # noqa: E402
-from crossings import netlist  # noqa: E402
+from corners import header, netlist, write_spiceinit  # noqa: E402
 from trim import OFFSET_FILE, TrimError, test_gain_db  # noqa: E402
 
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "core_folded.spice")

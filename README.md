@@ -98,7 +98,7 @@ Other targets:
 | `make model`, `make model-records` | compile the model, and record gain against power and frequency with it |
 | `make results` | renew doc/results.rst and the plots from the last sign-off run (needs matplotlib) |
 | `make layout-png`, `make flow-png` | the pictures of the core and of the routed register block |
-| `make crossings`, `make mismatch` | the runs outside CI at the crossings and at the other corners' seeds |
+| `make mismatch` | the run outside CI at the other corners' seeds |
 | `make offset` | the test-path offset, after a change to the circuit |
 
 ## Layout of the tree
