@@ -42,6 +42,7 @@ xdut rfin out tout code0 code1 code2 code3 code4 test_en iref vdd 0 vdd 0 mitvga
 
 .control
 set num_threads=1
+.include measure/match.sp
 let gains = vector(32)
 let code_now = 0
 while code_now < 32
@@ -51,7 +52,7 @@ while code_now < 32
   ac lin 11 401e6 406e6
   let g = db(v(out)/v(rfin))
   let g0 = g[5]
-  let s11 = db(2*v(rfin)/v(src) - 1)
+  let s11 = s11_db(v(rfin), v(src))
   let s11_worst = vecmax(s11)
   let in_db = db(v(xdut.o1)/v(rfin))
   let isb_db = db(v(xdut.xlna.b1)/v(xdut.o1))
@@ -103,7 +104,7 @@ alterparam code = 31
 reset
 ac dec 10 10e6 2e9
 let band_gain = db(v(out)/v(rfin))
-let band_s11 = db(2*v(rfin)/v(src) - 1)
+let band_s11 = s11_db(v(rfin), v(src))
 let band_points = length(frequency)
 let k = 0
 while k < band_points
