@@ -2,15 +2,16 @@ Crossings and mismatch at the corners
 =====================================
 
 The sign-off corners pair slow devices with high poly resistance and fast ones with low, and
-mismatch runs at tt only. Before the corners were taken as closed we ran each block's shortest
-bench (ac, noise, stab, supply and trim) once at the crossings below, and the ac and trim
-benches with 16 fixed mismatch seeds at the four corners other than tt. Both runs are outside
-CI.
+mismatch runs at tt only. The crossings are therefore the corners of a sign-off configuration
+of their own, signoff/crossings.toml, which CI runs with the ac, noise, stab and supply
+benches and rows at the specification's limits (gain at codes 0 and 31, steps, S11, NF at
+code 31, phase margin and drift). The ac and trim benches were also run with 16 fixed
+mismatch seeds at the four corners other than tt, outside CI.
 
-Every figure here is from the extracted core (the folded netlist of layout/core.py, see
-doc/failures/extracted-fingers.rst) with the other blocks as schematics, made on 2026-12-24 by
-``make crossings`` (benches/crossings.py, figures in build/crossings/figures.csv) and
-``make mismatch`` (``signoff sim`` with ``--samples 16``, logs in build/mismatch/).
+The table below is from the first release, made on 2026-12-24 by the crossings script that
+the configuration replaced (it also ran the trim, which the configuration does not), and by
+``make mismatch`` (``signoff sim`` with ``--samples 16``, logs in build/mismatch/). The
+configuration's own figures are in build/signoff/crossings/ after ``make ci``.
 
 Crossings
 ---------

@@ -29,8 +29,16 @@ tout      output    test output into the tester's AC-coupled 50 ohm, driven only
 code[4:0] input     gain code, 1.8 V CMOS, 31 is the highest gain
 test_en   input     test mode, 1.8 V CMOS, active high
 iref      input     reference current sourced into the pin, see the operating conditions
-vdd, vss  supply    1.71 to 1.89 V
+vdd, vss  supply    1.71 to 1.89 V, the amplifier
+vddt      supply    drain and deep n-well of the test follower, 1.71 to 1.89 V, bonded to its
+                    own pad
+vsst      supply    source of the test follower's sink, bonded to its own ground pad (the
+                    sink's body is the substrate, vss)
 ========= ========= ===========================================================================
+
+The test follower's 12.7 mA into the tester's 50 ohm flows only through vddt and vsst, so
+bond wire on vdd and vss does not move the test reading. Every figure in this sheet was
+simulated with vddt tied to vdd and vsst to vss, both ideal.
 
 The register block, mitvga_ctrl, sits between the microcontroller's SPI port and the IP's
 ``code`` and ``test_en`` pins:

@@ -373,6 +373,108 @@ runs them together. Figures are from the runs named in each row.
      - flow's constraints
      - Open, stated.
 
+Review of the first release
+---------------------------
+
+The first release was run as a part that ships: trimmed, with bond wire on its supplies, on a
+tester calibrated away from the pin, beside blockers, and through decks of supply rejection,
+out-of-band gain and two-tone linearity. The digital, model and test parts were read for what
+they can fail to catch. Findings 28 to 32 come from the review of the plan for the release
+after this one and stand open until that work is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 19
+     - With 2 nH and 0.2 ohm on each rail the trim picks code 11 and the part reads 18.91 dB
+       (tt), because the test follower's 12.7 mA returns through the IP's own vdd and vss.
+     - blocks trim on a real tester
+     - The test follower takes its drain and deep n-well from its own pin vddt and its sink's
+       source from its own pin vsst (body on vss). A damped supply filter for the
+       current-reuse stages and the package in the trim and supply benches are still to come.
+     - every bench drives vddt and vsst
+     - Open. The pins are in. A first filter of 7 pF cost 2 dB of input-stage gain (gain
+       22.45 dB at code 31, tt), because the inverter's signal current returns through the
+       rail, so it was taken out again until a filter of 25 to 70 pF is sized.
+   * - 20
+     - NF at the trimmed code is 6.35 dB at tt, 7.04 dB at ff_hot and 7.21 dB at ss_hot.
+     - quality
+     - More gain-stage current with a lighter o2 load, and NF printed at the trimmed code.
+     - noise bench
+     - Open.
+   * - 21
+     - A 10 degree line between the tester's calibration plane and the pin trims to 19.20 dB
+       at ff_hot.
+     - risks trim in production
+     - Centre the match nearer the band, add a trim case with the line, and state the plane.
+     - trim bench
+     - Open.
+   * - 22
+     - The gain near 50 MHz is 14 dB above the in-band gain, and a -30 dBm carrier at
+       100 MHz costs 1.35 dB of wanted gain.
+     - quality
+     - Remove the o2 load's low-frequency rise, then high-pass corners near 150 to 200 MHz.
+     - ac bench margin, blocker bench
+     - Open.
+   * - 23
+     - Two-tone IM3 is lopsided by 9 to 25 dB and IIP3 is -21.7 dBm at code 31.
+     - quality
+     - Find the bias that follows the envelope and hold it.
+     - two-tone bench
+     - Open.
+   * - 24
+     - A bit counter that wraps passes 4000 transactions.
+     - a class of bug passes CI
+     - The testbench sends frames of 17 to 40 bits, two words under one cs_n and cs_n pulses
+       inside a frame, and checks the code after every rising edge against a model that takes
+       the first 16 bits of each frame. The wrapping counter is planted
+       (tests/faults/ctrl_bit_count_wraps.patch).
+     - logic bench and its two faults
+     - Fixed. The wrapping counter gives 6238 failures and the falling-edge write 1484
+       (``benches/logic/run_logic.py --root`` on patched copies, 2026-12-24).
+   * - 25
+     - A dropped minus sign in the stability bench's loop arithmetic reads a 20 degree loop
+       as 160 degrees.
+     - a slip passes CI
+     - The loop-margin, S11, compression and demodulation arithmetic lives once, in lines
+       that the benches include (benches/measure/), and each has a known-answer deck with
+       tight rows: a two-pole loop of 64.58 deg margin, 100 ohm and 50 + j50 ohm loads, a cubic
+       limiter of known 1 dB point, and tones of known amplitude.
+     - known_loop, known_match, known_compression and known_tone rows at every corner
+     - Fixed. At tt the errors are 1e-5 deg, under 1e-14 dB, -0.025 dB and -0.012 dB
+       (``signoff sim`` of each known-answer deck, 2026-12-24).
+   * - 26
+     - The crossings script repeats what signoff does.
+     - rule
+     - The crossings are the corners of signoff/crossings.toml, run in CI with the ac,
+       noise, stab and supply benches and rows at the specification's limits. The script,
+       its corner headers and its test are gone. The trim is not run at the crossings any
+       more.
+     - signoff run signoff/crossings.toml
+     - Fixed. Moving the shared start-up lines, iref law and tester deck into one place that
+       the scripts import without editing sys.path is still open.
+   * - 27
+     - No row judges a figure of the model.
+     - a requirement not shown
+     - Rows on the model's step law, NF and S11, and ss_cold in the core's configuration.
+     - model bench
+     - Open.
+   * - 28 to 32
+     - Findings of the review of the next release's plan (code tearing in per-bit
+       synchronisers, power-down, NF at the trimmed code, out-of-band rejection from RC
+       corners, the signal-strength range).
+     - see the plan
+     - Carried in the plan.
+     - later work
+     - Open.
+
 What was not run
 ----------------
 
