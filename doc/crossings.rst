@@ -3,7 +3,7 @@ Crossings and mismatch at the corners
 
 The sign-off corners pair slow devices with high poly resistance and fast ones with low, and
 mismatch runs at tt only. The crossings are therefore the corners of a sign-off configuration
-of their own, signoff/crossings.toml, which CI runs with the ac, noise, stab and supply
+of their own, signoff/crossings.toml, which CI runs with the ac, noise and stab
 benches and rows at the specification's limits (gain at codes 0 and 31, steps, S11, NF at
 code 31, phase margin and drift). The ac and trim benches were also run with 16 fixed
 mismatch seeds at the four corners other than tt, outside CI.

@@ -454,7 +454,7 @@ after this one and stand open until that work is built.
      - The crossings script repeats what signoff does.
      - rule
      - The crossings are the corners of signoff/crossings.toml, run in CI with the ac,
-       noise, stab and supply benches and rows at the specification's limits. The script,
+       noise and stab benches and rows at the specification's limits. The script,
        its corner headers and its test are gone. The trim is not run at the crossings any
        more.
      - signoff run signoff/crossings.toml
