@@ -464,8 +464,10 @@ after this one and stand open until that work is built.
      - No row judges a figure of the model.
      - a requirement not shown
      - Rows on the model's step law, NF and S11, and ss_cold in the core's configuration.
-     - model bench
-     - Open.
+     - model bench; core_s11 at five corners
+     - Open. ss_cold is in the core's configuration (core_s11 -15.74 dB there, ``signoff
+       sim signoff/core.toml core --corner ss_cold``, 2026-12-24); the model's rows are still
+       to come.
    * - 28 to 32
      - Findings of the review of the next release's plan (code tearing in per-bit
        synchronisers, power-down, NF at the trimmed code, out-of-band rejection from RC
