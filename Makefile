@@ -92,11 +92,11 @@ results:
 	$(PYTHON) doc/results.py --label "$(RUN_LABEL)" \
 	  $(if $(wildcard build/mismatch/trim.*),--mismatch build/mismatch --mismatch-label "$(MISMATCH_LABEL)")
 
-# outside CI: mismatch at the extreme corners
 # outside CI: gain against input power and frequency from the model fitted at tt
 model-records: layout model
 	$(PYTHON) model/records.py
 
+# outside CI: mismatch at the extreme corners
 mismatch: layout
 	@mkdir -p build/mismatch
 	@for corner in ss_cold ff_hot ss_hot ff_cold; do for bench in ac trim; do \

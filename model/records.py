@@ -16,8 +16,7 @@ import blocks  # noqa: E402
 import fit  # noqa: E402
 from blocks import ModelError  # noqa: E402
 from compression import compression_point, read_waveforms, step_amplitudes  # noqa: E402
-from corners import header as corner_header, write_spiceinit  # noqa: E402
-from corners import netlist as leaf_netlist  # noqa: E402
+from corners import header as corner_header, netlist as leaf_netlist, write_spiceinit  # noqa: E402
 
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "core_folded.spice")
 POWER_CODES = (0, 16, 31)
