@@ -132,9 +132,11 @@ The output buffer is a body-tied follower, AC coupled from o2. Every current is 
 iref, so the IP needs no start-up circuit. After a write from code 0 to code 31 the gain
 settles to 0.1 dB within 0.4 us.
 
-The gain is not flat outside the band. It falls by about 2 dB for every 100 MHz around
-403.5 MHz and peaks near 50 MHz, as the frequency plot below shows, so a strong signal well
-below the band reaches the mixer with more gain than the wanted one.
+The gain is not flat outside the band. It rises by about 3 dB for every 100 MHz below
+403.5 MHz and falls by about 2.5 dB for every 100 MHz above it (codes 0 and 31 from 200 to
+600 MHz, extracted core, tt: Model records, section Gain against frequency, ``make
+model-records`` of 2026-12-24), and it peaks near 50 MHz, so a strong signal well below the
+band reaches the mixer with more gain than the wanted one.
 
 Test mode and trim
 ------------------

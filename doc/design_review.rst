@@ -476,6 +476,13 @@ after this one and stand open until that work is built.
      - Carried in the plan.
      - later work
      - Open.
+   * - 33
+     - The datasheet gave 2 dB per 100 MHz around the band; the model records give 3 below
+       and 2.5 above.
+     - a figure misstated
+     - The datasheet gives both slopes and their run.
+     - none
+     - Fixed.
 
 What was not run
 ----------------
