@@ -223,8 +223,10 @@ The core is 290 by 380 um. A field of 81 MIM units of 30 by 30 um (Cin, the inve
 couplings, M4l's and M5's couplings) takes the top three quarters. Under it sit, from left to
 right, the M2 sink and M1, M3 with M3b interdigitated, M4 with M4l and M4r in common-centroid
 rows with dummies and their cascodes in rows stacked A B B A, the bias resistors, and M5 in its
-deep n-well above the M6 sink. Magic's full DRC and the kit's KLayout deck find no error, netgen
-matches the schematic, and Magic extracts capacitance only.
+deep n-well above the M6 sink. Magic's full DRC and the kit's KLayout deck, as the sign-off
+runs it, find no error. That deck does not hold licon.15 (npc around every contact on poly by
+0.1 um); a pytest case checks it on the drawn core, and it is met. netgen matches
+the schematic, and Magic extracts capacitance only.
 
 The register block routes in 80 by 80 um on sky130hd (doc/control_logic.rst). The bias, DAC,
 gain stage and output buffer are not drawn in this release.

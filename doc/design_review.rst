@@ -483,6 +483,14 @@ after this one and stand open until that work is built.
      - The datasheet gives both slopes and their run.
      - none
      - Fixed.
+   * - 34
+     - Both heads of the four 1.41 um resistors held a third contact slot half off the poly;
+       npc enclosed it by 0.095 um against licon.15's 0.1 um (16 markers).
+     - a broken kit rule
+     - The heads take Magic's slot count, two slots each
+       (doc/failures/resistor-head-slots.rst).
+     - the layout contact test (pytest)
+     - Fixed.
 
 What was not run
 ----------------

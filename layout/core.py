@@ -621,7 +621,9 @@ def resistor(cv, ledger, name, x, y, width, length):
     cv.rect("npc", x - half - 0.095, y - 2.175, x + half + 0.095, y + length + 2.175)
     cv.rect("rpm", x - RPM_HALF[width], y - 2.28, x + RPM_HALF[width], y + length + 2.28)
     cv.rect("psdm", x - half - 0.11, y - 2.19, x + half + 0.11, y + length + 2.19)
-    slots = 1 if width < 1 else int((width - 0.26) // 0.52) + 1
+    # head slots as Magic's generator cuts them: 80 nm border, 190 nm wide, 520 nm apart,
+    # so every slot lies on the poly and inside npc by 0.1 um or more (licon.15)
+    slots = (round(width * 1000) - 160 + 520) // 710
     heads = []
     for head_y in (y - 2.0, y + length):
         for k in range(slots):

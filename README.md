@@ -66,8 +66,9 @@ The stretch rows give S11 at most -12 dB (met, -12.1 dB at ff_hot) and noise fig
 5.5 dB (missed at tt, ff_hot and ss_hot), which signoff/pending lists. The core alone
 (signoff/core.toml) passes Magic's full DRC and the kit's KLayout deck with no error, matches
 its schematic in netgen, and keeps S11 at -12.2 dB or better behind the pad on Magic's own
-netlist. All four planted faults are caught: two in the DAC, one in the core's layout and one
-in the register block.
+netlist. That deck does not hold the kit's licon.15 (npc around every contact on poly by
+0.1 um); a pytest case checks it on the drawn core, and it is met. All four planted faults
+are caught: two in the DAC, one in the core's layout and one in the register block.
 
 ## Running it
 
